@@ -1,16 +1,13 @@
 * drift: XP and XN over a full line with a bright pixel, one column
 
-* The crossings set vdd with --at. AVDD takes vdd and DVDD the other end of the range, so
-* vdd=1.32 gives AVDD 1.32 V with DVDD 1.08 V, and vdd=1.08 the reverse.
 .include sg13g2_stdcell.spice
 .include spice/ns_column.sp
 .param tclk=40n t0=180n lsb={0.5/1024} vref=0.6
-.param dvdd_level={2.4-vdd}
 .param tbright={t0+94*tclk} tback={t0+(118+1072)*tclk}
 
 * supplies
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd_level}
+vavdd avdd 0 {avdd}
+vdvdd dvdd 0 {vdd}
 vvddh vddh 0 {vddh}
 
 * bias
@@ -22,8 +19,8 @@ vbus bus_s 0 pwl(0 1.6 {tbright} 1.6 {tbright+1n} 1.1 {tback} 1.1 {tback+1n} 1.6
 rbus bus_s ch 40k
 
 * phases from DVDD logic: PHR falls at edge 42, PHAZ at edge 44, PHS stays high
-vphr phr_s 0 pwl(0 {dvdd_level} {t0+42*tclk} {dvdd_level} {t0+42*tclk+1n} 0)
-vphaz phaz_s 0 pwl(0 {dvdd_level} {t0+44*tclk} {dvdd_level} {t0+44*tclk+1n} 0)
+vphr phr_s 0 pwl(0 {vdd} {t0+42*tclk} {vdd} {t0+42*tclk+1n} 0)
+vphaz phaz_s 0 pwl(0 {vdd} {t0+44*tclk} {vdd} {t0+44*tclk+1n} 0)
 vphs phs dvdd 0
 rphr phr_s phr 1k
 rphaz phaz_s phazr 1k

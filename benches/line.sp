@@ -20,7 +20,7 @@
 * AVDD carries a 1 MHz sine locked to each line start, of opposite phase in the third line, and DVDD
 * drops by a_dvdd for the first half of every clock period.
 .param fsine=1meg
-vavdd avdd_0 0 {vdd}
+vavdd avdd_0 0 {avdd}
 bavdd avdd_s avdd_0 v=a_avdd*(time < t0+tline ? 0 : time < t0+2*tline ? sin(2*pi*fsine*(time-t0-tline))
 + : -sin(2*pi*fsine*(time-t0-2*tline)))
 ravdd avdd_s avdd 1

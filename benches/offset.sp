@@ -17,7 +17,7 @@
 .param below=5m above=5m
 
 * apply the supplies
-vavdd avdd 0 {vdd}
+vavdd avdd 0 {avdd}
 vdvdd dvdd 0 {vdd}
 vvddh vddh 0 {vddh}
 

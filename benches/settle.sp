@@ -85,7 +85,7 @@ rvref VREFS VREF 1k
 * bias, clock and auto-zero phase of the columns
 * PHAZ falls two clocks after PHR, as at edge 44 of a line, so XP and XN float on their
 * auto-zero levels through both steps. It reaches the preamps through kit inverters on AVDD.
-vavdd AVDD 0 {vdd}
+vavdd AVDD 0 {avdd}
 iref AVDD IREF 1u
 xbias IREF VBN VBP VBL AVDD VSS ns_bias
 vphaz PHAZS 0 pwl(0 {vdd} 1760n {vdd} 1761n 0)

@@ -7,7 +7,7 @@ Loop gain of the preamp's auto-zero and common-mode loops
 .param vref=0.6 vg_reset=2.3
 
 * supplies
-vavdd avdd 0 {vdd}
+vavdd avdd 0 {avdd}
 vdvdd dvdd 0 {vdd}
 vvddh vddh 0 {vddh}
 vpix vpix 0 {vddh}

@@ -213,7 +213,7 @@ def column_netlist(header, cells):
 .option sparse
 
 * supplies
-vavdd avdd 0 {{vdd}}
+vavdd avdd 0 {{avdd}}
 vdvdd dvdd 0 {{vdd}}
 vvddh vddh 0 {{vddh}}
 
