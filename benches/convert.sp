@@ -11,7 +11,7 @@
 * XSPICE would lower trtol to 1 for the bridges; the analog default keeps the run short
 set xtrtol=7
 save v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(phaz) v(ramp) v(xs.xc0.xp) v(xs.xc0.xn) v(xs.xc1.xp) v(xs.xc1.xn) v(xs.xc2.xp) v(xs.xc2.xn) v(xs.xc3.xp) v(xs.xc3.xn) v(xs.xc4.xp) v(xs.xc4.xn) v(xs.xc5.xp) v(xs.xc5.xn)
-tran 2n 10.4u
+tran 2n 12.0u
 linearize
 wrdata line.txt v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(phaz) v(ramp) v(xs.xc0.xp) v(xs.xc0.xn) v(xs.xc1.xp) v(xs.xc1.xn) v(xs.xc2.xp) v(xs.xc2.xn) v(xs.xc3.xp) v(xs.xc3.xn) v(xs.xc4.xp) v(xs.xc4.xn) v(xs.xc5.xp) v(xs.xc5.xn)
 rusage time

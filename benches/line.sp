@@ -8,25 +8,26 @@
 .include sg13g2_stdcell.spice
 
 * line timing
-.param tclk=40n tedge=1n t0=180n lsb={0.5/1024} tline={248*tclk}
-.param trel={44*tclk} toff={45*tclk} txfer={93*tclk} tsig={118*tclk} tend={246*tclk}
+.param tclk=40n tedge=1n t0=180n lsb={0.5/1024} tline={288*tclk}
+.param trel={44*tclk} toff={45*tclk} txfer={93*tclk} tsig={118*tclk} tend={286*tclk}
 
 * levels; the gate levels are found from the calibration pixel before the transient
 * The bench sets vbus_reset, step0 to step5 (bus steps in LSB), dcs_on, a_avdd and a_dvdd.
 .param vref=0.6
 
 * supplies: the slice's own, the pixels' and the controller side's
-* The disturbance sources are zero unless a bench sets a_avdd or a_dvdd. From the second line on,
-* AVDD carries a 1 MHz sine locked to each line start, of opposite phase in the third line, and DVDD
-* drops by a_dvdd for the first half of every clock period.
+* The disturbance sources are zero unless a bench sets a_avdd or a_dvdd. The second line carries
+* a 1 MHz sine on AVDD locked to its start, the fourth the same sine of opposite phase, and in both
+* DVDD drops by a_dvdd for the first half of every clock period. The first and third lines are clean.
 .param fsine=1meg
 vavdd avdd_0 0 {avdd}
 bavdd avdd_s avdd_0 v=a_avdd*(time < t0+tline ? 0 : time < t0+2*tline ? sin(2*pi*fsine*(time-t0-tline))
-+ : -sin(2*pi*fsine*(time-t0-2*tline)))
++ : time < t0+3*tline ? 0 : -sin(2*pi*fsine*(time-t0-3*tline)))
 ravdd avdd_s avdd 1
 vdstep dstep 0 pulse(0 1 100n 0.2n 0.2n {tclk/2-0.2n} {tclk})
 vdvdd dvdd_0 0 {vdd}
-bdvdd dvdd_s dvdd_0 v=-a_dvdd*(time < t0+tline ? 0 : v(dstep))
+bdvdd dvdd_s dvdd_0 v=-a_dvdd*(time < t0+tline ? 0 : time < t0+2*tline ? v(dstep)
++ : time < t0+3*tline ? 0 : v(dstep))
 rdvdd dvdd_s dvdd 1
 vvddh vddh_s 0 {vddh}
 rvddh vddh_s vddh 1
@@ -46,10 +47,11 @@ vdcs dcs_s 0 {dcs_on*vdd}
 rdcs dcs_s dcs_en 1k
 vraw raw 0 0
 
-* ramp, every line: VREF through auto-zero, 24 LSB below it at count 0, 1 LSB per clock
+* ramp, every line: VREF through auto-zero, 24 LSB below it at count 0, 1 LSB per clock for
+* 168 clocks, so that codes 0 to 127 convert with up to 16 LSB of offset
 vramp ramp_s 0 pwl(0 {vref} {trel+25n} {vref} {trel+35n} {vref-24*lsb} {toff} {vref-24*lsb}
 + {txfer} {vref+24*lsb} {txfer+10n} {vref-24*lsb} {tsig} {vref-24*lsb}
-+ {tend} {vref+104*lsb} {tend+10n} {vref} {tline} {vref}) td={t0} r=0
++ {tend} {vref+144*lsb} {tend+10n} {vref} {tline} {vref}) td={t0} r=0
 rramp ramp_s ramp 500
 vvref vref_s 0 {vref}
 rvref vref_s vref 1k

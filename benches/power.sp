@@ -10,9 +10,9 @@
 * average over exactly one line period, from one line start to the next
 * XSPICE would lower trtol to 1 for the bridges; the analog default keeps the run short
 set xtrtol=7
-tran 2n 10.3u
+tran 2n 11.9u
 let t_from = 180n
-let t_to = 180n + 248*40n
+let t_to = 180n + 288*40n
 meas tran i_avdd avg i(vavdd) from=$&t_from to=$&t_to
 meas tran i_dvdd avg i(vdvdd) from=$&t_from to=$&t_to
 meas tran i_vddh avg i(vvddh) from=$&t_from to=$&t_to

@@ -1,23 +1,28 @@
-* supply: a clean line, then two lines with DVDD steps and an AVDD sine of opposite phases
+* supply: two lines with DVDD steps and an AVDD sine of opposite phases around a clean line
 
 * six levels a sixth of an LSB apart, so the mean code resolves a fraction of an LSB
 .param vbus_reset=1.5
 .param step0={64+0.5/6} step1={64+1.5/6} step2={64+2.5/6}
 .param step3={64+3.5/6} step4={64+4.5/6} step5={64+5.5/6}
 
-* the identity state keeps each column on one channel in all three lines
+* the identity state keeps each column on one channel in every line
+* The first line follows the operating point and is not used. The clean reference is the third
+* line, so that it follows a whole line as the disturbed second and fourth do.
 .param dcs_on=0 a_avdd=0.02 a_dvdd=0.06
 .include benches/line.sp
 
 .control
 * XSPICE would lower trtol to 1 for the bridges; the analog default keeps the run short
 set xtrtol=7
-tran 2n 30.3u
+tran 2n 46.7u
 meas tran avdd_pp pp v(avdd) from=15u to=20u
+meas tran avdd_clean_pp pp v(avdd) from=27u to=32u
 meas tran dvdd_pp pp v(dvdd) from=15u to=20u
 let avdd_mv = avdd_pp*1000
 let dvdd_mv = dvdd_pp*1000
 echo "avdd_pp_mv = $&avdd_mv"
+let avdd_clean_mv = avdd_clean_pp*1000
+echo "avdd_clean_pp_mv = $&avdd_clean_mv"
 echo "dvdd_pp_mv = $&dvdd_mv"
 rusage time
 .endc

@@ -26,8 +26,8 @@ module ns_ctrl_cosim (
     // reach the slice as phases and selects high, the reset state in which no plate floats
     assign outputs = ~{phaz, phr, phs, sel[1], sel[2], sel[3], sel[4], sel[5], ramp_rst, ramp_run};
 
-    // Transistor benches run the 128-clock signal window
-    ns_ctrl #(.SIGNAL_CLOCKS(128)) core (
+    // Transistor benches run a 168-clock signal conversion: pedestal, offset margin and the 128-code window
+    ns_ctrl #(.SIGNAL_CLOCKS(168)) core (
         .clk, .rst_n, .line_start, .dcs_en, .cmp, .raw,
         .phaz, .phr, .phs, .sel, .ramp_rst, .ramp_run,
         .dout, .dcol, .dvalid, .uflow, .oflow

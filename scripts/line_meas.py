@@ -6,7 +6,9 @@ import numpy as np
 
 LSB = 0.5 / 1024
 TCLK = 40e-9
-# edges from the release (PHAZ falls at edge 44) to the start of the signal conversion (edge 118)
+# edges from the release (PHAZ falls at edge 44) to the ramp's return (edge 93) and to the start
+# of the signal conversion (edge 118)
+RELEASE_TO_TRANSFER = 49 * TCLK
 RELEASE_TO_SIGNAL = 74 * TCLK
 
 # ngspice may put its own text ahead of a $display line, so the patterns are searched
@@ -91,9 +93,14 @@ def release_time(wave):
 
 
 def line_errors(wave, codes):
-    """Per column: code, bus step d in LSB, and the error code - d."""
+    """Per column: code, bus step d in LSB, and the error code - d.
+
+    The reset level is read at the channel's offset decision, not at the release, because the
+    bus still recovers from Sr's kick when PHAZ falls.
+    """
     time = wave["time"]
     t_release = release_time(wave)
+    t_transfer = t_release + RELEASE_TO_TRANSFER
     t_signal = t_release + RELEASE_TO_SIGNAL
     rows = []
     for column in range(6):
@@ -103,13 +110,16 @@ def line_errors(wave, codes):
         channel = channel_of_column(column, state)
         cmp = wave[f"cmp{channel}"]
         level = 0.5 * float(np.max(cmp))
+        t_offset = crossing(time, cmp, level, rising=True, start=t_release)
+        if t_offset is None or t_offset > t_transfer:
+            raise MeasurementError(f"channel {channel} never decides in the offset conversion")
         t_decision = crossing(time, cmp, level, rising=True, start=t_signal)
         if t_decision is None:
             raise MeasurementError(f"channel {channel} never decides in the signal conversion")
         bus = wave[f"col{column}"]
-        d = (value_at(time, bus, t_release) - value_at(time, bus, t_decision)) / LSB
+        d = (value_at(time, bus, t_offset) - value_at(time, bus, t_decision)) / LSB
         rows.append({"column": column, "channel": channel, "code": code, "d": d,
-                     "error": code - d, "t_decision": t_decision})
+                     "error": code - d, "t_offset": t_offset, "t_decision": t_decision})
     return rows
 
 

@@ -94,6 +94,25 @@ def difference_power(frequency, psd, spacing):
     return float(np.sum(2 * plain - 2 * cosine))
 
 
+def refer_difference(frequency, density, gain, spacings):
+    """Worst code and its two-decision noise power at the bus, from the latch-input density."""
+    if not math.isfinite(gain) or gain <= 0:
+        raise BenchError(f"gain {gain} from the bus is not positive")
+    power = np.asarray(density, dtype=float) ** 2
+    powers = np.array([difference_power(frequency, power, dt) for dt in spacings])
+    worst = int(np.argmax(powers))
+    return worst, float(powers[worst]) / gain ** 2
+
+
+def latch_input_variance(per_coulomb, node, temperature, gain):
+    """Variance at the bus of the latch stage 1 reset sample, kT C on A1 and on A2."""
+    if per_coulomb <= 0 or node <= 0 or gain <= 0:
+        raise BenchError("latch referral needs a positive response, node and gain")
+
+    # count A2 equal to A1, since the stage is symmetric
+    return per_coulomb ** 2 * BOLTZMANN * temperature * 2 * node / gain ** 2
+
+
 def ktc_power(terms):
     """Power at the input from sampled kT/C terms after the two-count difference.
 
@@ -508,14 +527,12 @@ def main():
 
     # take the difference of the two decisions at every code
     spacings = decision_spacings()
-    powers = np.array([difference_power(frequency, total ** 2, dt) for dt in spacings])
-    worst = int(np.argmax(powers))
-    noise_power = powers[worst] / gain ** 2
-    say(f"difference noise {math.sqrt(powers[0]) / gain * 1e6:.1f} uV at code 0, "
-        f"worst {math.sqrt(noise_power) * 1e6:.1f} uV at code {worst} "
+    worst, noise_power = refer_difference(frequency, total, gain, spacings)
+    powers = [difference_power(frequency, total ** 2, spacings[worst])]
+    say(f"difference noise worst {math.sqrt(noise_power) * 1e6:.1f} uV at code {worst} "
         f"({spacings[worst] * 1e6:.2f} us between decisions)")
     top = difference_power(frequency[frequency >= 1e8], total[frequency >= 1e8] ** 2, spacings[worst])
-    say(f"share above 100 MHz {top / powers[worst] * 100:.1f} %")
+    say(f"share above 100 MHz {top / powers[0] * 100:.1f} %")
     for group, prefix in GROUPS:
         part = sum(density ** 2 for name, density in devices.items() if prefix in name)
         if isinstance(part, np.ndarray):
@@ -526,10 +543,8 @@ def main():
     say("latch referral by transient")
     per_coulomb = latch_referral(folder, netlist, trip)
     node = point["node_a1"]
-    kt = BOLTZMANN * temperature
 
-    # count A2 equal to A1, since the stage is symmetric
-    latch_variance = per_coulomb ** 2 * kt * 2 * node / gain ** 2
+    latch_variance = latch_input_variance(per_coulomb, node, temperature, gain)
     say(f"latch node A1 {node * 1e15:.2f} fF, {per_coulomb:.3g} V per coulomb at the latch input")
 
     # sampled kT/C terms and whether the two-count difference removes them

@@ -10,10 +10,10 @@ import line_meas  # noqa: E402
 def main(folder):
     with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as log:
         lines = line_meas.read_code_lines(log.read())
-    if len(lines) != 3:
-        raise line_meas.MeasurementError(f"expected three lines of codes, found {len(lines)}")
-    clean, plus, minus = lines
-    for name, line in (("clean", clean), ("plus", plus), ("minus", minus)):
+    if len(lines) != 4:
+        raise line_meas.MeasurementError(f"expected four lines of codes, found {len(lines)}")
+    first, plus, clean, minus = lines
+    for name, line in (("first", first), ("plus", plus), ("clean", clean), ("minus", minus)):
         codes = " ".join(str(line[column][0]) for column in range(6))
         print(f"supply_post: {name} line codes {codes}")
     print(f"shift_plus_lsb = {line_meas.mean_shift(clean, [plus]):.4f}")

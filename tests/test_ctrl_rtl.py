@@ -17,10 +17,10 @@ CODE = re.compile(r"ns_ctrl: col (\d) code (\d+) uflow (\d) oflow (\d) state (\d
 LINE = re.compile(r"ns_ctrl: line state (\d)")
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
-# Line timing of the 128-clock window, in rising edges from the edge that samples line_start
+# Line timing of the 168-clock signal conversion, in rising edges from the edge that samples line_start
 PERIOD_NS = 40.0
 FIRST_EDGE_NS = 100.0
-LINE_EDGES = 248
+LINE_EDGES = 288
 PEDESTAL = 24
 VDD = 1.2
 
@@ -83,7 +83,7 @@ def cmp_source(channel, offset_trip, signal_trip, lines):
     """PWL source of one comparator, high from its trip count to the end of each conversion."""
     points = [(0.0, 0.0)]
     for line in range(lines):
-        for first, trip, last in ((45, offset_trip, 100), (118, signal_trip, 247)):
+        for first, trip, last in ((45, offset_trip, 100), (118, signal_trip, 287)):
             rise = edge_time(line, first + trip) + PERIOD_NS / 2
             fall = edge_time(line, last) + PERIOD_NS / 2
             points += [(rise, 0.0), (rise + 1.0, VDD), (fall, VDD), (fall + 1.0, 0.0)]
@@ -98,9 +98,10 @@ def test_cosim_wrapper(tmp_path):
     print(compiled.stdout, compiled.stderr)
     assert compiled.returncode == 0, "the wrapper does not compile"
 
-    # Unequal values per channel, so that a swapped bit or a wrong restore shows
-    offsets = [-3, 5, 0, -8, 2, -10]
-    values = [10, 25, 37, 51, 64, 90]
+    # Unequal values per channel, so that a swapped bit or a wrong restore shows, and both ends
+    # of the window with an offset of 12 LSB
+    offsets = [-3, 5, 0, -8, 12, -10]
+    values = [10, 25, 37, 51, 127, 0]
     cmp_lines = [cmp_source(ch, PEDESTAL + offsets[ch], PEDESTAL + offsets[ch] + values[ch], 2)
                  for ch in range(6)]
 
@@ -109,7 +110,7 @@ def test_cosim_wrapper(tmp_path):
         ("phaz_10", "phaz", 0, 10), ("phr_10", "phr", 0, 10), ("phs_10", "phs", 0, 10),
         ("phr_43", "phr", 0, 43), ("phaz_43", "phaz", 0, 43), ("phaz_44", "phaz", 0, 44),
         ("ramp_rst_44", "ramp_rst", 0, 44), ("ramp_run_60", "ramp_run", 0, 60),
-        ("ramp_rst_60", "ramp_rst", 0, 60), ("phs_246", "phs", 0, 246),
+        ("ramp_rst_60", "ramp_rst", 0, 60), ("phs_286", "phs", 0, 286),
     ]
     samples += [(f"sel{k}_reset", f"sel{k}", 0, -1) for k in range(1, 6)]
     samples += [(f"sel{k}_l0", f"sel{k}", 0, 10) for k in range(1, 6)]
@@ -157,7 +158,7 @@ tran 1n {stop:.1f}n
     expected_high = {
         "phaz_10": True, "phr_10": True, "phs_10": True, "phr_43": False, "phaz_43": True,
         "phaz_44": False, "ramp_rst_44": True, "ramp_run_60": True, "ramp_rst_60": False,
-        "phs_246": False,
+        "phs_286": False,
     }
     # Identity after reset, line 0 in state 1 and line 1 in state 3
     expected_high.update({f"sel{k}_reset": k in (1, 4) for k in range(1, 6)})

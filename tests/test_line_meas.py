@@ -164,3 +164,31 @@ def test_read_wrdata_garbled_case():
         line_meas.read_wrdata(os.path.join(CASES, "garbled_wrdata.txt"), ["a", "b"])
     with pytest.raises(MeasurementError):
         line_meas.read_wrdata(os.path.join(CASES, "no_such_file.txt"), ["a"])
+
+
+def test_line_errors_reads_reset_level_at_the_offset_decision():
+    # Sr's kick decays through the release, so the bus at PHAZ's fall reads 0.9 LSB low
+    steps = [30.5] * 6
+    wave, _ = synthetic_line(steps, state=0, trip_extra_lsb=0.0)
+    time = wave["time"]
+    t_release = line_meas.release_time(wave)
+    t_kick = t_release - 2 * TCLK
+    kick = np.where(time > t_kick, 2.0 * LSB * np.exp(-(time - t_kick) / 100e-9), 0.0)
+    for column in range(6):
+        wave[f"col{column}"] = wave[f"col{column}"] - kick
+    codes = {c: (30, 0, 0, 0) for c in range(6)}
+    for row in line_meas.line_errors(wave, codes):
+        assert row["t_offset"] == pytest.approx(t_release + 10 * TCLK, abs=1e-9)
+        assert row["d"] == pytest.approx(30.5 + (row["t_decision"] - t_release
+                                                 - line_meas.RELEASE_TO_SIGNAL) * 1e-3 / LSB,
+                                         abs=0.03)
+
+
+def test_line_errors_without_offset_decision_fails():
+    steps = [20.5] * 6
+    wave, _ = synthetic_line(steps, state=0, trip_extra_lsb=0.0)
+    t_release = line_meas.release_time(wave)
+    time = wave["time"]
+    wave["cmp3"] = np.where(time < t_release + line_meas.RELEASE_TO_SIGNAL, 0.0, wave["cmp3"])
+    with pytest.raises(MeasurementError):
+        line_meas.line_errors(wave, {c: (20, 0, 0, 0) for c in range(6)})

@@ -225,3 +225,52 @@ def test_failed_ngspice_run_fails(tmp_path):
     with pytest.raises(BenchError):
         noise_bench.run_ngspice(str(tmp_path), "broken.sp",
                                 "Broken deck\nx1 a b no_such_cell\n.op\n.end\n")
+
+
+# ---- referral to the bus, known answers ----
+
+def test_referral_divides_by_the_gain_squared():
+    # white density at the latch input over a band, gain 0.4 from the bus: far above 1 / dt the
+    # two decisions are independent, so the bus sees 2 S B / G^2
+    frequency = np.linspace(1e6, 1e8, 200001)
+    density = np.full_like(frequency, 4e-8)
+    spacing = [43.84e-6]
+    worst, power = noise_bench.refer_difference(frequency, density, 0.4, spacing)
+    expected = 2 * (4e-8) ** 2 * (frequency[-1] - frequency[0]) / 0.4 ** 2
+    assert worst == 0
+    assert power == pytest.approx(expected, rel=1e-3)
+
+
+def test_referral_picks_the_worst_spacing_in_either_order():
+    frequency = np.logspace(0, 6, 1201)
+    density = np.sqrt(1e-12 / frequency)
+    short, long = 2.92e-6, 43.84e-6
+    forward = noise_bench.refer_difference(frequency, density, 0.5, [short, long])
+    backward = noise_bench.refer_difference(frequency, density, 0.5, [long, short])
+    assert forward[0] == 1 and backward[0] == 0
+    assert forward[1] == pytest.approx(backward[1])
+
+
+@pytest.mark.parametrize("gain", [0.0, -0.4, float("nan")])
+def test_referral_rejects_a_bad_gain(gain):
+    with pytest.raises(BenchError):
+        noise_bench.refer_difference([1.0, 2.0], [1e-8, 1e-8], gain, [1e-6])
+
+
+def test_latch_variance_known_answer():
+    # 1e13 V per coulomb, 10 fF on each of A1 and A2, 300 K, gain 0.4
+    kelvin, node, response, gain = 300.0, 10e-15, 1e13, 0.4
+    expected = response ** 2 * 1.380649e-23 * kelvin * 2 * node / gain ** 2
+    assert noise_bench.latch_input_variance(response, node, kelvin, gain) == pytest.approx(expected)
+    assert math.sqrt(expected) == pytest.approx(2.5 * 1e13 * math.sqrt(2 * 1.380649e-23 * 300 * 1e-14),
+                                                rel=1e-9)
+    with pytest.raises(BenchError):
+        noise_bench.latch_input_variance(response, node, kelvin, 0.0)
+
+
+def test_input_gain_is_output_over_input():
+    frequency = np.logspace(2, 6, 81)
+    inoise = np.full_like(frequency, 1e-7)
+    table = np.column_stack([frequency, 0.4 * inoise, inoise])
+    names = ["frequency", "onoise_spectrum", "inoise_spectrum"]
+    assert noise_bench.input_gain(frequency, names, table) == pytest.approx(0.4)

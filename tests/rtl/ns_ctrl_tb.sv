@@ -401,7 +401,7 @@ module ns_ctrl_tb;
     wire  product_clk = clk & product_on;
 
     ns_ctrl_tb_slice #(.SIGNAL_CLOCKS(1072)) product (.clk(product_clk), .rst_n);
-    ns_ctrl_tb_slice #(.SIGNAL_CLOCKS(128))  bench   (.clk, .rst_n);
+    ns_ctrl_tb_slice #(.SIGNAL_CLOCKS(168))  bench   (.clk, .rst_n);
 
     initial begin
         int passed;
@@ -452,7 +452,7 @@ module ns_ctrl_tb;
 
         // Check the timing table, then the LFSR over its period
         bench.set_line(10, 20, 30, 40, 50, 60,  -3, 5, 0, -8, 2, -10,  1, 0);
-        bench.check_timing("line timing of the 128-clock window");
+        bench.check_timing("line timing of the 168-clock signal conversion");
         bench.wait_drained("codes after the timing line");
         bench.expect_that(bench.line_states[0] != 0, "first line after reset in state 0");
         bench.close_case($sformatf("first line after reset in state %0d", bench.line_states[0]));
