@@ -8,7 +8,7 @@ CTRL_SRC := rtl/ns_ctrl.sv rtl/ns_ctrl_cosim.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists ctrl sim test pytest signoff times pending clean
+.PHONY: all netlists ctrl sim test pytest signoff times pending crossings mismatch clean
 
 all: netlists ctrl
 
@@ -49,6 +49,21 @@ pending:
 	@cat signoff/pending
 
 test: all pytest signoff times pending
+
+# Records outside CI: each block's shortest bench at the crossings, and convert with mismatch
+SHORT_BENCHES := lvlsh,latch,stab,settle
+CROSSINGS     := sf_lvlsh,fs_lvlsh,ff_hot_split,ff_hot_split_reverse,ss_cold_3v0,ff_wcs,ss_bcs
+
+crossings: all
+	$(PYTHON) scripts/sweep_record.py --config sweeps/crossings.toml \
+	  --title "Crossings of the specification's ranges" \
+	  --intro "Each block's shortest bench at the crossings that no locked corner holds, once, schematic or extracted as signoff/notch_stripe.toml lists each block. A failed run or a missed row stays in this record." \
+	  --output doc/crossings.rst \
+	  --run "$(SHORT_BENCHES):$(CROSSINGS)" \
+	  --run "fullscale:ff_hot_split,ff_hot_split_reverse"
+
+mismatch: all
+	$(PYTHON) scripts/mismatch_record.py
 
 clean:
 	rm -rf build
