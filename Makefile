@@ -4,15 +4,19 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ns_dcs3 ns_sample ns_preamp ns_latch ns_bias ns_lvlsh
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+DRAWN    := ns_switch6
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CTRL_SRC := rtl/ns_ctrl.sv rtl/ns_ctrl_cosim.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists ctrl sim test pytest signoff times pending clean
+.PHONY: all netlists layout ctrl sim test pytest signoff times pending clean
 
-all: netlists ctrl
+all: netlists layout ctrl
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(DRAWN:%=build/cells/%.spice)
+
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # Netlist one leaf cell as a subcircuit, ports in pin order
 build/cells/%.spice: cells/%.sch
@@ -21,6 +25,16 @@ build/cells/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# Schematic of a drawn level: its leaves' netlists and its own SPICE
+build/cells/ns_switch6.spice: build/cells/ns_dcs3.spice spice/ns_switch6.sp
+	cat $^ > $@
+
+# Draw a block from its Magic script
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "no layout in $@"; exit 1; }
 
 ctrl: build/ctrl/ns_ctrl_cosim.vvp
 

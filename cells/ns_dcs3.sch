@@ -15,9 +15,6 @@ and junction load on the bus.} 1500 -200 0 0 0.3 0.3 {}
 T {Mout1_4 and Mout1_5 both reach n1.
 They keep two switches in every path
 and the cell uniform.} 700 960 0 0 0.3 0.3 {}
-T {n0 to n2 run across five column pitches
-of the interleaved pair} 1680 400 0 0 0.3 0.3 {}
-T {short stub to the column} 1880 720 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -320 0 0 {name=p1 lab=IN0}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=IN1}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=IN2}
@@ -210,21 +207,3 @@ C {lab_pin.sym} 1180 850 0 0 {name=l57 lab=SELH5}
 C {lab_pin.sym} 1220 820 0 1 {name=l58 lab=OUT2}
 C {lab_pin.sym} 1220 880 0 1 {name=l59 lab=n0}
 C {lab_pin.sym} 1220 850 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=Cn0 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l61 lab=n0}
-C {lab_pin.sym} 1700 30 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 120 0 0 {name=Cn1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1700 90 0 1 {name=l63 lab=n1}
-C {lab_pin.sym} 1700 150 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 240 0 0 {name=Cn2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1700 210 0 1 {name=l65 lab=n2}
-C {lab_pin.sym} 1700 270 0 1 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 560 0 0 {name=Cout0 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 530 0 1 {name=l67 lab=OUT0}
-C {lab_pin.sym} 1900 590 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 680 0 0 {name=Cout1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 650 0 1 {name=l69 lab=OUT1}
-C {lab_pin.sym} 1900 710 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 800 0 0 {name=Cout2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 770 0 1 {name=l71 lab=OUT2}
-C {lab_pin.sym} 1900 830 0 1 {name=l72 lab=VSS}
