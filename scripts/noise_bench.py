@@ -38,8 +38,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # fully-on hv switches in series with the bus, with their op-point names
 SWITCHES = {
-    "matrix input": "n.xdcs.xmin0_1.nsg13_hv_nmos",
-    "matrix output": "n.xdcs.xmout0_4.nsg13_hv_nmos",
+    "matrix input": "n.xdcs.xeven.xmin0_1.nsg13_hv_nmos",
+    "matrix output": "n.xdcs.xeven.xmout0_4.nsg13_hv_nmos",
     "signal switch": "n.xcol.xs.xmss.nsg13_hv_nmos",
 }
 
@@ -201,6 +201,63 @@ def spiceinit():
     ]).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
+def read_subcircuits(text):
+    """Ports and instance lines of every subcircuit, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    subcircuits = {}
+    current = None
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            current = [[port.upper() for port in tokens[2:] if "=" not in port], []]
+            subcircuits[tokens[1].lower()] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            current[1].append([token for token in tokens if "=" not in token])
+    return subcircuits
+
+
+def find_switch(subcircuits, cell, nets, gate, terminal, path=""):
+    """Instance path of the hv switch whose gate is on gate and one side on terminal."""
+    ports, body = subcircuits[cell]
+    for tokens in body:
+        name, model = tokens[0].lower(), tokens[-1].lower()
+        connected = [nets.get(net.upper(), "") for net in tokens[1:-1]]
+        if model == "sg13_hv_nmos" and connected[1] == gate and terminal in (connected[0], connected[2]):
+            return f"{path}.{name}"
+        if model in subcircuits and model != cell:
+            inner = dict(zip(subcircuits[model][0], connected))
+            found = find_switch(subcircuits, model, inner, gate, terminal, f"{path}.{name}")
+            if found:
+                return found
+    return None
+
+
+def matrix_switches(cells):
+    """Op-point names of the matrix switches from bus 0 to channel 0 in the identity state."""
+    with open(cells, encoding="utf-8") as handle:
+        subcircuits = read_subcircuits(handle.read())
+    if "ns_switch6" not in subcircuits:
+        raise BenchError(f"{cells} holds no ns_switch6")
+    nets = {port: port for port in subcircuits["ns_switch6"][0]}
+    names = {}
+    for label, gate, terminal in (("matrix input", "SELH1", "COL0"), ("matrix output", "SELH4", "CH0")):
+        path = find_switch(subcircuits, "ns_switch6", nets, gate, terminal)
+        if path is None:
+            raise BenchError(f"ns_switch6 has no switch from {terminal} gated by {gate}")
+        names[label] = f"n.xdcs{path}.nsg13_hv_nmos"
+    return names
+
+
 def column_netlist(header, cells):
     return f"""\
 .include {header}
@@ -223,7 +280,7 @@ xpix0 col0 g vddh 0 ns_pixel
 xpix1 col1 g vddh 0 ns_pixel
 xpix2 col2 g vddh 0 ns_pixel
 vin col0 in0 dc 0 ac {{1-acq}}
-xdcs in0 col1 col2 ch ch1 ch2 selh1 selh2 selh3 selh4 selh5 0 ns_dcs3
+xdcs in0 0 col1 0 col2 0 ch odd1 ch1 odd3 ch2 odd5 selh1 selh2 selh3 selh4 selh5 0 ns_switch6
 vsel1 sel1 0 {{vddh}}
 vsel2 sel2 0 0
 vsel3 sel3 0 0
@@ -473,6 +530,7 @@ def main():
             raise BenchError(f"missing {path}")
     say(f"corner {corner}, {temperature - KELVIN:g} C, bus at {BUS_LEVEL} V")
     say("bus source: ns_pixel follower and two ns_dcs3 switches instantiated, identity state")
+    SWITCHES.update(matrix_switches(cells))
 
     # write the start-up file and the shared netlist
     with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
