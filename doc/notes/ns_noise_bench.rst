@@ -15,9 +15,9 @@ Circuit and operating point
 The column is ns_column (ns_sample, ns_preamp and ns_latch) biased by ns_bias from
 an ideal 1 uA IREF. Its latch output drives a kit buffer. The bus source is
 instantiated, not replaced by a small-signal model: a bench pixel follower
-(``ns_pixel``) with its 1 pF bus reaches the channel through one ns_dcs3 in the
+(``ns_pixel``) with its 1 pF bus reaches the channel through ns_switch6 in the
 identity state, so two hv switches are in series, and then through Ss. The other
-two buses of the cell carry their own pixels. RAMP and VREF come through 500 ohm
+two buses of the even cell carry their own pixels, and the odd buses are grounded. RAMP and VREF come through 500 ohm
 and 1 kohm as in the line benches.
 
 The bus sits at 1.6 V, the highest reset level, where the switches have the most
@@ -121,6 +121,6 @@ Stage 2 of the latch
 
 Switch noise
    The hv switches showed no negative thermal noise. The bench compares the
-   output noise of both ns_dcs3 switches and of Ss with 4kT/gds at their
+   output noise of both matrix switches and of Ss with 4kT/gds at their
    operating point and fails outside 0.7 to 1.4. At every corner run the ratio
    was 1.005 to 1.008.

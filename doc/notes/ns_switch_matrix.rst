@@ -31,6 +31,40 @@ ns_switch6  COL0..COL5 CH0..CH5 SELH1..SELH5 VSS
 ns_lvlsh    IN OUTH DVDD VDDH VSS
 ==========  ============================================================
 
+Layout
+------
+
+ns_switch6 is drawn flat in ``layout/ns_switch6.tcl``, a Magic script that places the
+kit's sg13_hv_nmos generator cells and writes every wire and label itself. ``make
+layout`` runs it in batch mode and writes ``build/layout/ns_switch6.gds``. The two
+cells interleave, so column k holds the five switches of bus k, which belong to the
+even cell for even k and to the odd cell otherwise.
+
+The block is 60 um wide and 14 um high, at a column pitch of 10 um (``pitch`` in the
+script, which you change to match the drawn column). From the top, each column has
+its three input switches in rows on SELH1, SELH2 and SELH3, then six Metal2 tracks for
+n0 to n2 of both cells with a substrate tie strip under them, then the output switches
+on SELH4 and SELH5. Every gate sits under its select line, which runs on Metal2
+across the whole block. The bus and the channel are Metal1 lines on the left of the
+column, and each switch reaches its track through a Metal3 riser.
+
+==========  ======  =================================================
+Port        Layer   Position
+==========  ======  =================================================
+COLk        Metal1  top edge, x = 10 k + 0.85 um
+CHk         Metal1  bottom edge, x = 10 k + 0.85 um
+SELH1..3    Metal2  left edge, centred at y = 13.16, 11.16, 9.16 um
+SELH4, 5    Metal2  left edge, centred at y = 3.76, 1.76 um
+VSS         Metal1  tie strip at y = 5.9 um, across the block
+==========  ======  =================================================
+
+The substrate is tied to VSS only through that strip, which is at most 7 um from
+any switch. ``scripts/layout_png.py ns_switch6`` draws ``doc/ns_switch6_layout.png``
+from the built GDS.
+
+Path resistance
+---------------
+
 Every switch is W 0.8 um, L 0.45 um. Two of them and Ss (W 2 um) in series
 measure as follows with 1 uA through the path:
 
@@ -46,6 +80,26 @@ The budget is 30 kohm at VDDH 3.0 V and a 1.6 V bus. A 0.6 um switch reaches
 30.6 kohm there. The path resistance hardly matters for settling, because with
 the 200 fF plate it gives a time constant of a few nanoseconds against the
 follower's 40 ns.
+
+The block's own row (``path_res`` in ``signoff/ns_switch6.toml``) holds the two
+switches alone. Its testbench, ``benches/switch_res.sp``, runs six copies of
+ns_switch6 at DC, one in each state, with every bus at 1.6 V and 1 uA drawn from
+every channel, and prints the worst of the 36 paths as ``switch_res.r_kohm``. The
+row runs VDDH at 3.0 V at every corner. Ss has the length of a matrix switch and
+2.5 times its width, so it adds 0.2 of the two switches, and the block may take
+30 / 1.2 = 25 kohm of the 30 kohm budget.
+
+=======================  ==========  ==============================
+Corner, VDDH 3.0 V        r_kohm      Netlist
+=======================  ==========  ==============================
+ss_hot (ss, 85 C)         20.15       extracted and schematic
+ss, 0 C                   14.23       extracted
+tt                        13.20       extracted
+ff_cold                   9.75        extracted
+=======================  ==========  ==============================
+
+Magic extracts capacitance only, so all 36 paths measure alike and the layout adds
+100 fF of wiring in all (``ns_switch6.wiring_fF``).
 
 Level shifter
 -------------

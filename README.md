@@ -66,7 +66,7 @@ in `signoff/pending` and in the design review table as finding S3.
 
 ## Using it
 
-You need the tools of this machine: ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog,
+You need the tools of this machine: ngspice 45 with XSPICE d_cosim, xschem, Magic, Icarus Verilog,
 the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy and pytest, and `signoff`,
 the sign-off command that judges every row. Only a last line of SIGNOFF PASS from `signoff`
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
@@ -77,8 +77,9 @@ make sim     # the six-column conversion at tt: input, code and error per column
 make test    # Python tests, then signoff run on each configuration in signoff/, then the pending list
 ```
 
-`make` alone builds the netlists of the leaf cells from their xschem schematics and the Icarus
-image of the controller.
+`make` alone builds the netlists of the leaf cells from their xschem schematics, the layout of
+each drawn block from its Magic script (`make layout`), and the Icarus image of the controller.
+A drawn block has its own configuration (`signoff/ns_switch6.toml`), which `make test` runs too.
 
 ## Layout of the sources
 
@@ -86,6 +87,7 @@ image of the controller.
 |---|---|
 | cells/ | leaf cells as xschem schematics: ns_dcs3, ns_sample, ns_preamp, ns_latch, ns_bias, ns_lvlsh |
 | spice/ | levels above the leaves: ns_switch6, ns_column, ns_slice, and the controller's bench wrapper ns_ctrl_io |
+| layout/ | Magic scripts of the drawn blocks: ns_switch6 |
 | rtl/ | ns_ctrl (SystemVerilog) and its d_cosim wrapper |
 | benches/ | ngspice decks, one per sign-off bench |
 | scripts/ | measurements and post-processing in Python |
