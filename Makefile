@@ -33,6 +33,7 @@ build/cells/ns_switch6.spice: build/cells/ns_dcs3.spice spice/ns_switch6.sp
 # Draw a block from its Magic script
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "no layout in $@"; exit 1; }
 
