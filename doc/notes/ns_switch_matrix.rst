@@ -164,3 +164,10 @@ The falling step sets ``t_us`` at every corner, since the follower turns off and
 the 1 uA sink slews the bus. At sf, 0 C, DVDD 1.08 V and VDDH 3.6 V the shifter
 switches in 2.0 ns. At ss_cold it still switches with DVDD at 0.8 V (23 ns) and
 fails at 0.75 V.
+
+With ns_switch6 extracted from its layout and the other cells as schematics,
+``signoff sim signoff/notch_stripe.toml settle --corner ss_hot`` gives
+``settle.t_us`` = 0.871 us (``t_rise_us`` 0.275 us), against 0.873 us with the
+schematic and its estimated wire loads. The bench still puts its own 15 fF on
+each select line, which the extracted block now partly repeats (7 to 12 fF of
+select-line metal inside the block).
