@@ -169,5 +169,5 @@ With ns_switch6 extracted from its layout and the other cells as schematics,
 ``signoff sim signoff/notch_stripe.toml settle --corner ss_hot`` gives
 ``settle.t_us`` = 0.871 us (``t_rise_us`` 0.275 us), against 0.873 us with the
 schematic and its estimated wire loads. The bench still puts its own 15 fF on
-each select line, which the extracted block now partly repeats (7 to 12 fF of
-select-line metal inside the block).
+each select line, which the extracted block now partly repeats (7 to 12 fF of wiring
+on each select line inside the block).
