@@ -20,14 +20,15 @@
 * a 1 MHz sine on AVDD locked to its start, the fourth the same sine of opposite phase, and in both
 * DVDD drops by a_dvdd for the first half of every clock period. The first and third lines are clean.
 .param fsine=1meg
+vline2 line2 0 pwl(0 0 {t0+tline} 0 {t0+tline+1n} 1 {t0+2*tline} 1 {t0+2*tline+1n} 0)
+vline4 line4 0 pwl(0 0 {t0+3*tline} 0 {t0+3*tline+1n} 1)
 vavdd avdd_0 0 {avdd}
-bavdd avdd_s avdd_0 v=a_avdd*(time < t0+tline ? 0 : time < t0+2*tline ? sin(2*pi*fsine*(time-t0-tline))
-+ : time < t0+3*tline ? 0 : -sin(2*pi*fsine*(time-t0-3*tline)))
+bavdd avdd_s avdd_0 v=a_avdd*(v(line2)*sin(2*pi*fsine*(time-t0-tline))
++ - v(line4)*sin(2*pi*fsine*(time-t0-3*tline)))
 ravdd avdd_s avdd 1
-vdstep dstep 0 pulse(0 1 100n 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vdstep dstep 0 pulse(0 1 100n 0.5n 0.5n {tclk/2-0.5n} {tclk})
 vdvdd dvdd_0 0 {vdd}
-bdvdd dvdd_s dvdd_0 v=-a_dvdd*(time < t0+tline ? 0 : time < t0+2*tline ? v(dstep)
-+ : time < t0+3*tline ? 0 : v(dstep))
+bdvdd dvdd_s dvdd_0 v=-a_dvdd*(v(line2)+v(line4))*v(dstep)
 rdvdd dvdd_s dvdd 1
 vvddh vddh_s 0 {vddh}
 rvddh vddh_s vddh 1
