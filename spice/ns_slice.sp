@@ -23,8 +23,10 @@ xazn phazb PHAZ AVDD VSS sg13g2_inv_1
 xazp phazi phazb AVDD VSS sg13g2_inv_1
 
 * latch clock
-xck1 clkb CLK DVDD VSS sg13g2_inv_2
-xck2 clki clkb DVDD VSS sg13g2_inv_4
+* Both drivers sit on AVDD. The reset PMOS of the latch's first stage have their sources on
+* AVDD, so a clock that rises only to a lower DVDD would leave them partly on through a decision.
+xck1 clkb CLK AVDD VSS sg13g2_inv_2
+xck2 clki clkb AVDD VSS sg13g2_inv_4
 
 * shared bias
 xbias IREF VBN VBP VBL AVDD VSS ns_bias
