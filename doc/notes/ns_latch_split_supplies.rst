@@ -1,0 +1,74 @@
+Latch: second stage across split supplies
+=========================================
+
+``ns_latch`` has a clocked first stage on AVDD and a static second stage on DVDD. The first
+stage is a StrongARM latch with its tail held near 1 uA by VBL. While CLK is low, four PMOS
+reset A1, A2, X1 and X2 to AVDD. After the rising edge, the input pair discharges X1 and X2,
+the NMOS and PMOS pairs regenerate, and the side of the larger input falls to VSS. Two
+inverters on AVDD turn A1 and A2 into the set gates D1 and D2, which are low through the reset
+and swing from 0 to AVDD. The second stage is a cross-coupled inverter pair on DVDD whose
+nodes B1 and B2 are pulled down by the NMOS set devices MS1 and MS2. The clock does not reset
+it, so CMP holds its decision until a decision of the other sign arrives.
+
+CMP is high when OUTP is above OUTN, as in the first cut.
+
+Second stage that never set
+---------------------------
+
+With AVDD at 1.32 V and DVDD at 1.08 V (ff, 85 C), the first cut set CMP for none of three
+steps of 7 mV and 1 mV in the latch bench, and for the fourth one clock late
+(``signoff sim signoff/notch_stripe.toml latch --corner ff_cold --at temp=85 --at avdd=1.32
+--at vdd=1.08``, first cut of the cell).
+
+Cause
+~~~~~
+
+In the first cut the decided side's PMOS stayed on and fed the tail through the other input
+device, so the low side of the first stage stopped at the tail node, about 0.6 V. The second
+stage was set by PMOS on DVDD with their gates on that node, which left them under 0.5 V of
+drive against the keepers.
+
+Fix
+~~~
+
+The NMOS pair of the StrongARM stage cuts both current paths once the stage has decided, so
+the tail current stops and the low side falls to VSS. The second stage is set by NMOS whose
+gates swing to AVDD, and its PMOS are long and narrow so that the set devices win with either
+supply higher. The set devices must be the stronger side at sf_cold (slow NMOS with 1.08 V on
+their gates, fast PMOS with 1.32 V). The latch bench holds a second latch with B2 at half DVDD
+and B1 at VSS, and reads the current into B2 with D1 at AVDD and at 0 V. Their difference is
+the set device's current, and the ratio to the PMOS current is ``set_ratio``. At sf_cold it is
+16.5 (W/L 1/0.13 um against 0.15/0.5 um), where at least 2.5 is required.
+
+The latch clock drivers in ``ns_slice`` moved to AVDD. A clock that rises only to a lower
+DVDD would leave the first stage's reset PMOS, whose sources are on AVDD, partly on through a
+decision.
+
+Balanced decisions in a run without mismatch
+--------------------------------------------
+
+The first convert run at sf_cold with this latch stopped with "Timestep too small" 3.6 ns after
+a clock edge in the auto-zero, and a second one at 545 ns, before the first line. In both, the
+six latches had exactly equal inputs and were regenerating from a balanced state, and the
+waveforms of all six columns were identical. The line benches run without a step limit, and
+the Gear method cannot follow a growing mode from an exact balance with long steps.
+
+A1 carries 1 fF of estimated wire and A2 1.02 fF, so a balanced decision has a direction.
+The convert run at sf_cold then completed with an error of 0.66 LSB. The deliberate 2 % moves
+the latch's threshold by a few tenths of a millivolt at its input, about 10 uV at XP: with it,
+the latch bench's 1 mV step from +1 mV to -1 mV decides one clock later at tt, ss and sf_cold
+(its input then passes the threshold after the next edge), while the 7 mV steps are unchanged.
+Every internal node also carries 0.5 fF of estimated wire (X1, X2, TL, D1, D2, B1, B2).
+
+The latch bench needs ``.nodeset`` on B1 and B2. Its operating point otherwise can sit on the
+balance of the second stage's cross-coupled pair (B1 = B2 = 0.43 V at ff, 85 C), and the
+first clock edges then resolve it with time steps near zero.
+
+Common-mode kickback
+--------------------
+
+The StrongARM stage takes X1 and X2 from AVDD to VSS at every decision, so it kicks the
+preamp outputs harder in common mode than the first cut did. Through 1 Mohm and 115 fF per
+side at tt, the common-mode ripple at the latch input is 19.5 mV peak to peak against 2.7 mV
+for the first cut, while the differential ripple is 0.54 mV against 0.48 mV. The convert and
+offset benches judge what of it reaches the codes.
