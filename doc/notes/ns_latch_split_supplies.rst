@@ -48,17 +48,19 @@ Balanced decisions in a run without mismatch
 --------------------------------------------
 
 The first convert run at sf_cold with this latch stopped with "Timestep too small" 3.6 ns after
-a clock edge in the auto-zero, and a second one at 545 ns, before the first line. In both, the
-six latches had exactly equal inputs and were regenerating from a balanced state, and the
-waveforms of all six columns were identical. The line benches run without a step limit, and
-the Gear method cannot follow a growing mode from an exact balance with long steps.
+a clock edge in the auto-zero, where column 0 was regenerating from a near balance. With
+0.5 fF of estimated wire on every internal node (X1, X2, TL, D1, D2, B1, B2), a second run
+stopped at 545 ns, before the first line, while all six latches regenerated from an exact
+balance with identical waveforms. The line benches run without a step limit, and long Gear
+steps damp a growing mode, so a decision that starts from an exact balance has nothing to grow
+from.
 
-A1 carries 1 fF of estimated wire and A2 1.02 fF, so a balanced decision has a direction.
-The convert run at sf_cold then completed with an error of 0.66 LSB. The deliberate 2 % moves
-the latch's threshold by a few tenths of a millivolt at its input, about 10 uV at XP: with it,
-the latch bench's 1 mV step from +1 mV to -1 mV decides one clock later at tt, ss and sf_cold
-(its input then passes the threshold after the next edge), while the 7 mV steps are unchanged.
-Every internal node also carries 0.5 fF of estimated wire (X1, X2, TL, D1, D2, B1, B2).
+A1 carries 1 fF of estimated wire and A2 1.02 fF, so a balanced decision has a direction. The
+convert run at sf_cold then completed with an error of 0.66 LSB. The deliberate 2 % moves the
+latch's threshold by a few tenths of a millivolt at its input, and the noise bench at tt
+balances a decision with -5.6 uV at XP. With it, the latch bench's 1 mV step from +1 mV to
+-1 mV decides one clock later at tt, ss and sf_cold, because its input passes the threshold
+just after an edge, while the 7 mV steps are unchanged.
 
 The latch bench needs ``.nodeset`` on B1 and B2. Its operating point otherwise can sit on the
 balance of the second stage's cross-coupled pair (B1 = B2 = 0.43 V at ff, 85 C), and the
@@ -69,6 +71,6 @@ Common-mode kickback
 
 The StrongARM stage takes X1 and X2 from AVDD to VSS at every decision, so it kicks the
 preamp outputs harder in common mode than the first cut did. Through 1 Mohm and 115 fF per
-side at tt, the common-mode ripple at the latch input is 19.5 mV peak to peak against 2.7 mV
-for the first cut, while the differential ripple is 0.54 mV against 0.48 mV. The convert and
+side at tt, the common-mode ripple at the latch input is 19.4 mV peak to peak against 2.7 mV
+for the first cut, while the differential ripple is 0.51 mV against 0.48 mV. The convert and
 offset benches judge what of it reaches the codes.
