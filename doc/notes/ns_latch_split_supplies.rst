@@ -44,6 +44,72 @@ The latch clock drivers in ``ns_slice`` moved to AVDD. A clock that rises only t
 DVDD would leave the first stage's reset PMOS, whose sources are on AVDD, partly on through a
 decision.
 
+Latch bench figures
+-------------------
+
+The table gives the delay from each input step to the CMP crossing, for steps of 7 mV (one LSB
+at the preamp output) and 1 mV, with the common mode at 0.9 V. The input crosses zero 80 ns
+after a 7 mV step and 240 ns after the step to +1 mV, because of the 115 ns source time
+constant, so the latch's own share is the time after the deciding edge (5 to 10 ns at every
+corner). Every case set at every corner. The current is the latch's AVDD current over 20
+clocks with CMP steady. Its DVDD current is 0.1 nA at tt and under 10 nA at ff, 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - set_ratio
+     - 7 mV up, down (ns)
+     - 1 mV up, down (ns)
+     - AVDD current (uA)
+   * - tt
+     - 35.3
+     - 106.1, 106.6
+     - 266.6, 147.1
+     - 1.10
+   * - ss_hot
+     - 36.3
+     - 108.1, 109.2
+     - 268.8, 150.0
+     - 0.97
+   * - ss_cold
+     - 30.5
+     - 108.5, 109.3
+     - 269.5, 150.0
+     - 0.92
+   * - ff_cold
+     - 36.1
+     - 105.1, 105.4
+     - 225.5, 105.9
+     - 1.52
+   * - sf_cold
+     - 16.5
+     - 107.0, 107.6
+     - 267.8, 148.1
+     - 0.97
+   * - ff, 85 C, AVDD 1.32 V, DVDD 1.08 V
+     - 59.1
+     - 105.3, 105.8
+     - 225.7, 106.4
+     - 1.81
+   * - ff, 85 C, AVDD 1.08 V, DVDD 1.32 V
+     - 26.0
+     - 105.2, 105.6
+     - 225.7, 146.1
+     - 1.26
+   * - ff, 85 C, AVDD and DVDD 1.2 V
+     - 39.8
+     - 105.0, 105.4
+     - 225.5, 106.2
+     - 1.52
+
+The crossings come from ``signoff sim signoff/notch_stripe.toml latch --corner ff_cold --at
+temp=85 --at avdd=1.32 --at vdd=1.08`` and the same with the supplies swapped or equal. The
+step to +1 mV comes one clock earlier at ff_cold and at ff, 85 C, mainly because the bcs
+capacitors shorten the source time constant. The step to -1 mV comes one clock later where
+the latch's threshold lies beyond the input at the first edge (see the next section), which
+is why AVDD 1.08 V with DVDD 1.32 V at ff, 85 C reads 40 ns above the equal supplies there.
+
 Balanced decisions in a run without mismatch
 --------------------------------------------
 
