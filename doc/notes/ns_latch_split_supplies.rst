@@ -15,18 +15,18 @@ CMP is high when OUTP is above OUTN, as in the first cut.
 Second stage that never set
 ---------------------------
 
-With AVDD at 1.32 V and DVDD at 1.08 V (ff, 85 C), the first cut set CMP for none of three
-steps of 7 mV and 1 mV in the latch bench, and for the fourth one clock late
+With AVDD at 1.32 V and DVDD at 1.08 V (ff, 85 C), the first cut never set CMP for three of the
+four steps of the latch bench (7 mV and 1 mV), and set it one clock late for the first
 (``signoff sim signoff/notch_stripe.toml latch --corner ff_cold --at temp=85 --at avdd=1.32
 --at vdd=1.08``, first cut of the cell).
 
 Cause
 ~~~~~
 
-In the first cut the decided side's PMOS stayed on and fed the tail through the other input
-device, so the low side of the first stage stopped at the tail node, about 0.6 V. The second
-stage was set by PMOS on DVDD with their gates on that node, which left them under 0.5 V of
-drive against the keepers.
+In the first cut the PMOS on the high side stayed on after a decision and fed the tail through
+that side's input device, so the tail node stayed up and the low side could not fall below
+it. The second stage was set by PMOS on DVDD with their gates on the low side, which at this
+split left them too little drive against the keepers.
 
 Fix
 ~~~
