@@ -18,7 +18,8 @@ xbias iref vbn vbp vbl avdd 0 ns_bias
 vbus bus_s 0 pwl(0 1.6 {tbright} 1.6 {tbright+1n} 1.1 {tback} 1.1 {tback+1n} 1.6)
 rbus bus_s ch 40k
 
-* phases from DVDD logic: PHR falls at edge 42, PHAZ at edge 44, PHS stays high
+* phases from DVDD logic: PHR falls at edge 42, PHAZ at edge 44, PHS stays high;
+* PHAZ reaches the preamp through two level shifters, one behind an inverter for the dummies
 vphr phr_s 0 pwl(0 {vdd} {t0+42*tclk} {vdd} {t0+42*tclk+1n} 0)
 vphaz phaz_s 0 pwl(0 {vdd} {t0+44*tclk} {vdd} {t0+44*tclk+1n} 0)
 vphs phs dvdd 0
@@ -26,8 +27,10 @@ rphr phr_s phr 1k
 rphaz phaz_s phazr 1k
 xlsr phr phrh dvdd vddh 0 ns_lvlsh
 xlss phs phsh dvdd vddh 0 ns_lvlsh
-xphazb phazb phazr avdd 0 sg13g2_inv_1
-xphaz phaz phazb avdd 0 sg13g2_inv_1
+xbphaz phaz phazr dvdd 0 sg13g2_buf_1
+xphazb phazb phaz dvdd 0 sg13g2_inv_1
+xlsaz phaz phazh dvdd vddh 0 ns_lvlsh
+xlsazb phazb phazbh dvdd vddh 0 ns_lvlsh
 
 * ramp and reference at VREF; the latch clock is held low, since leakage needs no decisions
 vramp ramp 0 {vref}
@@ -35,7 +38,7 @@ vvref vref_s 0 {vref}
 rvref vref_s vref 1k
 vclk clk 0 0
 
-xcol ch ramp vref phsh phrh phaz phazb clk cmp vbn vbp vbl avdd dvdd 0 ns_column
+xcol ch ramp vref phsh phrh phazh phazbh clk cmp vbn vbp vbl avdd dvdd 0 ns_column
 xload cmpb cmp dvdd 0 sg13g2_buf_1
 
 .control
@@ -53,11 +56,18 @@ meas tran xn_before find v(xcol.xn) at=2.58u
 meas tran xn_after find v(xcol.xn) at=49.76u
 meas tran outn_bright find v(xcol.outn) at=47.7u
 
-* XP sees the bus through CS over about 0.47 pF in all, about 0.43. XN follows XP a little
-* through the input pair, so the gain to XP - XN is lower and this figure a lower bound.
-let drift_lsb = (d_after - d_before) / 0.43 / (0.5/1024)
+* gain from the bus to XP - XN, from the bright step 1 us either side of its edge
+meas tran bus_dark find v(ch) at={tbright-1u}
+meas tran bus_bright find v(ch) at={tbright+1u}
+meas tran d_dark find dxy at={tbright-1u}
+meas tran d_bright find dxy at={tbright+1u}
+let gain_xp = (d_bright - d_dark) / (bus_bright - bus_dark)
+
+* drift referred to the input
+let drift_lsb = (d_after - d_before) / gain_xp / (0.5/1024)
 let xp_droop_mv = (xp_after - xp_before) * 1000
 let xn_droop_mv = (xn_after - xn_before) * 1000
+echo "gain_xp = $&gain_xp"
 echo "drift_lsb = $&drift_lsb"
 echo "xp_droop_mv = $&xp_droop_mv"
 echo "xn_droop_mv = $&xn_droop_mv"

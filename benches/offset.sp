@@ -37,15 +37,16 @@ xbphaz phaz phaz_s dvdd 0 sg13g2_buf_2
 xbphr phr phr_s dvdd 0 sg13g2_buf_1
 xbphs phs phs_s dvdd 0 sg13g2_buf_1
 
-* buffer the auto-zero phases on AVDD and shift the sampling phases to VDDH, as in the slice
-xazn phazb phaz avdd 0 sg13g2_inv_1
-xazp phazi phazb avdd 0 sg13g2_inv_1
+* shift the phases to VDDH as in the slice, the auto-zero dummies from an inverted PHAZ
+xazb phazb phaz dvdd 0 sg13g2_inv_1
+xlsaz phaz phazh dvdd vddh 0 ns_lvlsh
+xlsazb phazb phazbh dvdd vddh 0 ns_lvlsh
 xlsr phr phrh dvdd vddh 0 ns_lvlsh
 xlss phs phsh dvdd vddh 0 ns_lvlsh
 
 * load the phase and clock lines with the other five columns and the wire across them
-xwphazi phazi 0 cparasitic c=15f
-xwphazb phazb 0 cparasitic c=15f
+xwphazh phazh 0 cparasitic c=15f
+xwphazbh phazbh 0 cparasitic c=15f
 xwphrh phrh 0 cparasitic c=15f
 xwphsh phsh 0 cparasitic c=15f
 xwclk clki 0 cparasitic c=15f
@@ -70,7 +71,7 @@ vgcal gcal 0 2.3
 xpcal colcal gcal vddh 0 ns_pixel
 
 * place the column, its comparator output on a kit input
-xcol ch ramp vref phsh phrh phazi phazb clki cmp vbn vbp vbl avdd dvdd 0 ns_column
+xcol ch ramp vref phsh phrh phazh phazbh clki cmp vbn vbp vbl avdd dvdd 0 ns_column
 xload cmpb cmp dvdd 0 sg13g2_buf_1
 
 .control
@@ -87,12 +88,12 @@ reset
 * run the release and the ramp
 * Limit the step to 0.2 ns. Longer Gear steps damp the latch's regeneration near the threshold
 * and move the trip by one or two clocks.
-save v(ramp) v(xcol.xp) v(xcol.xn) v(phazi) v(clki) v(cmp)
+save v(ramp) v(xcol.xp) v(xcol.xn) v(phazh) v(clki) v(cmp)
 tran 0.5n 4u 0 0.2n
 
 * write the run on a 0.5 ns grid
 linearize
-wrdata offset.txt v(ramp) v(xcol.xp) v(xcol.xn) v(phazi) v(clki) v(cmp)
+wrdata offset.txt v(ramp) v(xcol.xp) v(xcol.xn) v(phazh) v(clki) v(cmp)
 rusage time
 .endc
 .end

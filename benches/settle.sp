@@ -82,16 +82,21 @@ vvref VREFS 0 0.6
 rramp RAMPS RAMP 1k
 rvref VREFS VREF 1k
 
-* bias, clock and auto-zero phase of the columns
+* bias, clock and auto-zero phases of the columns
 * PHAZ falls two clocks after PHR, as at edge 44 of a line, so XP and XN float on their
-* auto-zero levels through both steps. It reaches the preamps through kit inverters on AVDD.
+* auto-zero levels through both steps. It reaches the preamps through two level shifters,
+* one of them behind a kit inverter for the dummies' phase.
 vavdd AVDD 0 {avdd}
 iref AVDD IREF 1u
 xbias IREF VBN VBP VBL AVDD VSS ns_bias
 vphaz PHAZS 0 pwl(0 {vdd} 1760n {vdd} 1761n 0)
 rphaz PHAZS PHAZR 1k
-xphazb PHAZB PHAZR AVDD VSS sg13g2_inv_1
-xphaz PHAZ PHAZB AVDD VSS sg13g2_inv_1
+xbphaz PHAZ PHAZR DVDD VSS sg13g2_buf_1
+xphazb PHAZB PHAZ DVDD VSS sg13g2_inv_1
+xshiftaz PHAZ PHAZH DVDD VDDH VSS ns_lvlsh
+xshiftazb PHAZB PHAZBH DVDD VDDH VSS ns_lvlsh
+xwireaz PHAZH VSS cparasitic c=15f
+xwireazb PHAZBH VSS cparasitic c=15f
 * The latch clock is held low: its kickback puts clock-rate spikes of about 0.4 mV on PS,
 * which are no part of the bus settling and are judged by the conversion benches.
 vclk CLKS 0 0
@@ -100,12 +105,12 @@ xclk CLKB CLKR DVDD VSS sg13g2_inv_2
 xclkd CLK CLKB DVDD VSS sg13g2_inv_4
 
 * six columns, each with its comparator and a kit buffer on its output
-xcolumn0 CH0 RAMP VREF PHSH PHRH PHAZ PHAZB CLK CMP0 VBN VBP VBL AVDD DVDD VSS ns_column
-xcolumn1 CH1 RAMP VREF PHSH PHRH PHAZ PHAZB CLK CMP1 VBN VBP VBL AVDD DVDD VSS ns_column
-xcolumn2 CH2 RAMP VREF PHSH PHRH PHAZ PHAZB CLK CMP2 VBN VBP VBL AVDD DVDD VSS ns_column
-xcolumn3 CH3 RAMP VREF PHSH PHRH PHAZ PHAZB CLK CMP3 VBN VBP VBL AVDD DVDD VSS ns_column
-xcolumn4 CH4 RAMP VREF PHSH PHRH PHAZ PHAZB CLK CMP4 VBN VBP VBL AVDD DVDD VSS ns_column
-xcolumn5 CH5 RAMP VREF PHSH PHRH PHAZ PHAZB CLK CMP5 VBN VBP VBL AVDD DVDD VSS ns_column
+xcolumn0 CH0 RAMP VREF PHSH PHRH PHAZH PHAZBH CLK CMP0 VBN VBP VBL AVDD DVDD VSS ns_column
+xcolumn1 CH1 RAMP VREF PHSH PHRH PHAZH PHAZBH CLK CMP1 VBN VBP VBL AVDD DVDD VSS ns_column
+xcolumn2 CH2 RAMP VREF PHSH PHRH PHAZH PHAZBH CLK CMP2 VBN VBP VBL AVDD DVDD VSS ns_column
+xcolumn3 CH3 RAMP VREF PHSH PHRH PHAZH PHAZBH CLK CMP3 VBN VBP VBL AVDD DVDD VSS ns_column
+xcolumn4 CH4 RAMP VREF PHSH PHRH PHAZH PHAZBH CLK CMP4 VBN VBP VBL AVDD DVDD VSS ns_column
+xcolumn5 CH5 RAMP VREF PHSH PHRH PHAZH PHAZBH CLK CMP5 VBN VBP VBL AVDD DVDD VSS ns_column
 xload0 CMPB0 CMP0 DVDD VSS sg13g2_buf_1
 xload1 CMPB1 CMP1 DVDD VSS sg13g2_buf_1
 xload2 CMPB2 CMP2 DVDD VSS sg13g2_buf_1

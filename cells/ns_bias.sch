@@ -12,8 +12,8 @@ C {opin.sym} -400 -280 0 0 {name=p4 lab=VBL}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=AVDD}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MB0
-l=4u
-w=1.5u
+l=8u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -23,10 +23,12 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VSS}
-T {IREF 1 uA diode} 60 -260 0 0 0.2 0.2 {}
+T {IREF 1 uA diode; narrow and long,
+so its mirrors hold their ratio
+with drains far above its own} 60 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -300 0 0 {name=MB2
-l=4u
-w=1.5u
+l=8u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -38,35 +40,35 @@ C {lab_pin.sym} 440 -270 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 440 -300 0 1 {name=l8 lab=VSS}
 T {1 uA into the PMOS diode} 480 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -300 0 0 {name=MBP
-l=6u
-w=2u
+l=2u
+w=16u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 860 -270 0 1 {name=l9 lab=VBP}
+C {lab_pin.sym} 860 -330 0 1 {name=l9 lab=AVDD}
 C {lab_pin.sym} 820 -300 0 0 {name=l10 lab=VBP}
-C {lab_pin.sym} 860 -330 0 1 {name=l11 lab=AVDD}
+C {lab_pin.sym} 860 -270 0 1 {name=l11 lab=VBP}
 C {lab_pin.sym} 860 -300 0 1 {name=l12 lab=AVDD}
-T {VBP diode; loads are 1.5x} 900 -260 0 0 0.2 0.2 {}
+T {VBP diode, two fingers of the load unit} 900 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -300 0 0 {name=MPN
-l=6u
-w=2u
+l=2u
+w=16u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 -270 0 1 {name=l13 lab=VBN}
+C {lab_pin.sym} 1280 -330 0 1 {name=l13 lab=AVDD}
 C {lab_pin.sym} 1240 -300 0 0 {name=l14 lab=VBP}
-C {lab_pin.sym} 1280 -330 0 1 {name=l15 lab=AVDD}
+C {lab_pin.sym} 1280 -270 0 1 {name=l15 lab=VBN}
 C {lab_pin.sym} 1280 -300 0 1 {name=l16 lab=AVDD}
 T {1 uA into the tail replica} 1320 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MB1
-l=4u
-w=1.5u
-ng=1
+l=2u
+w=16u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -76,12 +78,12 @@ C {lab_pin.sym} -20 -40 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 20 -10 0 1 {name=l19 lab=TA}
 C {lab_pin.sym} 20 -40 0 1 {name=l20 lab=VSS}
 T {replica of M1 at a third} 60 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -40 0 0 {name=MB11
-l=3.9u
-w=0.15u
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 -40 0 0 {name=MB11
+l=0.9u
+w=0.6u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 440 -70 0 1 {name=l21 lab=TA}
@@ -90,12 +92,12 @@ C {lab_pin.sym} 440 -10 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 440 -40 0 1 {name=l24 lab=VSS}
 T {replica of M6 at a third,
 gate on the common-mode reference} 480 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -40 0 0 {name=MB12
-l=3.9u
-w=0.15u
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -40 0 0 {name=MB12
+l=0.9u
+w=0.6u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 860 -70 0 1 {name=l25 lab=TA}
@@ -104,43 +106,45 @@ C {lab_pin.sym} 860 -10 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 860 -40 0 1 {name=l28 lab=VSS}
 T {replica of M7} 900 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -40 0 0 {name=MPC
-l=0.5u
-w=4u
-ng=4
+l=2u
+w=8u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 -10 0 1 {name=l29 lab=CMREF}
-C {lab_pin.sym} 1240 -40 0 0 {name=l30 lab=CMREF}
-C {lab_pin.sym} 1280 -70 0 1 {name=l31 lab=AVDD}
+C {lab_pin.sym} 1280 -70 0 1 {name=l29 lab=AVDD}
+C {lab_pin.sym} 1240 -40 0 0 {name=l30 lab=VBP}
+C {lab_pin.sym} 1280 -10 0 1 {name=l31 lab=CMREF}
 C {lab_pin.sym} 1280 -40 0 1 {name=l32 lab=AVDD}
-T {common-mode reference one PMOS
-threshold below AVDD} 1320 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MB3
-l=4u
-w=0.75u
+T {0.5 uA into the reference} 1320 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MC
+l=2u
+w=0.3u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 190 0 1 {name=l33 lab=CMREF}
-C {lab_pin.sym} -20 220 0 0 {name=l34 lab=IREF}
+C {lab_pin.sym} -20 220 0 0 {name=l34 lab=CMREF}
 C {lab_pin.sym} 20 250 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 220 0 1 {name=l36 lab=VSS}
-T {0.5 uA into the reference} 60 260 0 0 0.2 0.2 {}
+T {common-mode reference: a thick-oxide diode
+in moderate inversion sits about 0.19 V above
+the pair's Vgs, so the auto-zero level tracks
+the bottom of its window} 60 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 220 0 0 {name=MPL
-l=6u
-w=1u
+l=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 250 0 1 {name=l37 lab=VBL}
+C {lab_pin.sym} 440 190 0 1 {name=l37 lab=AVDD}
 C {lab_pin.sym} 400 220 0 0 {name=l38 lab=VBP}
-C {lab_pin.sym} 440 190 0 1 {name=l39 lab=AVDD}
+C {lab_pin.sym} 440 250 0 1 {name=l39 lab=VBL}
 C {lab_pin.sym} 440 220 0 1 {name=l40 lab=AVDD}
 T {0.5 uA for the latch tails} 480 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=MBL

@@ -238,8 +238,8 @@ rsel5 sel5 selh5 1k
 * phases: PHS high through both conversions, PHR and PHAZ high only in auto-zero
 vphs phsh 0 {{vddh}}
 vphr phrh 0 {{az*vddh}}
-vphaz phaz 0 {{az*vdd}}
-vphazb phazb 0 {{(1-az)*vdd}}
+vphaz phazh 0 {{az*vddh}}
+vphazb phazbh 0 {{(1-az)*vddh}}
 
 * latch clock low (reset) at the operating point, one rising edge at 5 ns
 vclk clk_s 0 pwl(0 0 5n 0 6n {{vdd}})
@@ -257,7 +257,7 @@ iref avdd iref 1u
 xbias iref vbn vbp vbl avdd 0 ns_bias
 
 * column and its next stage
-xcol ch ramp vref phsh phrh phaz phazb clk cmp vbn vbp vbl avdd dvdd 0 ns_column
+xcol ch ramp vref phsh phrh phazh phazbh clk cmp vbn vbp vbl avdd dvdd 0 ns_column
 xload cmpb cmp dvdd 0 sg13g2_buf_1
 
 * charge into latch node A1 just after the clock edge, and its AC probe

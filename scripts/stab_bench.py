@@ -10,8 +10,11 @@ DECK = os.path.join(ROOT, "benches", "stab.sp")
 CELL = "ns_preamp"
 OPENED = "ns_preamp_open"
 BREAK_PORTS = ["OUTP_SW", "OUTN_SW", "GATE_P", "GATE_N"]
-FIGURES = ["pm_az_deg", "ugf_az_hz", "a0_az_db", "pm_cm_deg", "ugf_cm_hz", "a0_cm_db"]
-REQUIRED = ["pm_az_deg", "pm_cm_deg"]
+LOOPS = ["az", "cm_az", "cm_conv"]
+FIGURES = [f"{kind}_{loop}_{unit}" for loop in LOOPS
+           for kind, unit in (("pm", "deg"), ("ugf", "hz"), ("a0", "db"))]
+FIGURES += ["gain_db", "bw_hz", "psrr_db", "az_level_v", "az_low_mv", "az_high_mv"]
+REQUIRED = ["pm_az_deg", "pm_cm_az_deg", "pm_cm_conv_deg"]
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -54,14 +57,14 @@ def mos_nodes(tokens):
 def open_preamp(netlist_text):
     """Copy the preamp with its two feedback paths cut.
 
-    The auto-zero switches (gate on PHAZ or PHAZB, channel from XP to OUTN or from XN
-    to OUTP) get their output terminal on OUTN_SW and OUTP_SW. Every gate on OUTP or
+    The auto-zero switches (gate on PHAZH, channel from XP to OUTN or from XN to OUTP)
+    get their output terminal on OUTN_SW and OUTP_SW. Every gate on OUTP or
     OUTN (the triode common-mode devices) moves to GATE_P or GATE_N. The bench joins
     each pair again through its injection sources.
     """
     header, body = find_subckt(logical_lines(netlist_text), CELL)
     ports = [port.upper() for port in header.split()[2:]]
-    for port in ("XP", "XN", "OUTP", "OUTN", "PHAZ", "PHAZB"):
+    for port in ("XP", "XN", "OUTP", "OUTN", "PHAZH", "PHAZBH"):
         if port not in ports:
             raise BenchError(f"{CELL} has no port {port}")
 
@@ -78,7 +81,7 @@ def open_preamp(netlist_text):
         drain, gate, source, _ = nodes
 
         # cut the auto-zero switches at their output end
-        if gate in ("PHAZ", "PHAZB"):
+        if gate in ("PHAZH", "PHAZBH"):
             for (inner, outer), cut in switch_ends.items():
                 if {drain, source} == {inner, outer}:
                     position = 1 if drain == outer else 3
@@ -145,6 +148,15 @@ def read_figures(log_text):
     return figures, errors
 
 
+def common_mode_margin(figures):
+    """The worse common-mode margin of the two states, the state it comes from."""
+    states = [(figures[f"pm_cm_{state}_deg"], state) for state in ("az", "conv")
+              if f"pm_cm_{state}_deg" in figures]
+    if not states:
+        return None, None
+    return min(states)
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -170,7 +182,7 @@ def main():
     with open(deck, "w", encoding="utf-8") as handle:
         handle.write(deck_text)
 
-    print("stab: running ngspice, one operating point and four .ac sweeps", flush=True)
+    print("stab: running ngspice, two operating points and eight .ac sweeps", flush=True)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log_text = result.stdout + result.stderr
     with open(os.path.join(folder, "stab.log"), "w", encoding="utf-8") as handle:
@@ -196,9 +208,13 @@ def main():
             print(f"stab: measured {name} {value:.6g}, not reported", file=sys.stderr)
         print(f"stab: see {os.path.join(folder, 'stab.log')}", file=sys.stderr)
         return 1
+    margin, state = common_mode_margin(figures)
+    print(f"stab: the common-mode margin is the {'auto-zero' if state == 'az' else 'conversion'} "
+          "state's", flush=True)
     for name in FIGURES:
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")
+    print(f"pm_cm_deg = {margin:.6g}")
     return 0
 
 

@@ -1,7 +1,7 @@
 * ns_column: one channel, sampling network, preamp and latch
 
-.subckt ns_column CH RAMP VREF PHSH PHRH PHAZ PHAZB CLK CMP VBN VBP VBL AVDD DVDD VSS
+.subckt ns_column CH RAMP VREF PHSH PHRH PHAZH PHAZBH CLK CMP VBN VBP VBL AVDD DVDD VSS
 xs CH PHSH PHRH RAMP VREF XP XN VSS ns_sample
-xp XP XN OUTP OUTN PHAZ PHAZB VBN VBP AVDD VSS ns_preamp
+xp XP XN OUTP OUTN PHAZH PHAZBH VBN VBP AVDD VSS ns_preamp
 xl OUTP OUTN CLK CMP VBL AVDD DVDD VSS ns_latch
 .ends ns_column

@@ -28,7 +28,7 @@ aout [d_phaz_n d_phr_n d_phs_n d_sel1_n d_sel2_n d_sel3_n d_sel4_n d_sel5_n]
 * Output inverters on DVDD
 * d_cosim holds its outputs low at the operating point, before Icarus runs, so the
 * inverters give every phase and select high there, as the reset state does.
-xphaz PHAZ phaz_n DVDD VSS sg13g2_inv_2 $ runs across six columns to the slice's AVDD cells
+xphaz PHAZ phaz_n DVDD VSS sg13g2_inv_2 $ drives two of the slice's level shifters
 xphr  PHR  phr_n  DVDD VSS sg13g2_inv_1 $ one level shifter input
 xphs  PHS  phs_n  DVDD VSS sg13g2_inv_1 $ one level shifter input
 xsel1 SEL1 sel1_n DVDD VSS sg13g2_inv_1 $ one level shifter input

@@ -16,11 +16,10 @@ xls5 SEL5 SELH5 DVDD VDDH VSS ns_lvlsh
 xlsr PHR PHRH DVDD VDDH VSS ns_lvlsh
 xlss PHS PHSH DVDD VDDH VSS ns_lvlsh
 
-* auto-zero phases
-* Both drivers sit on AVDD: the PMOS switch gate must reach AVDD, or with AVDD above DVDD the
-* switch leaks onto XP during a conversion.
-xazn phazb PHAZ AVDD VSS sg13g2_inv_1
-xazp phazi phazb AVDD VSS sg13g2_inv_1
+* auto-zero phases to VDDH, the switches on PHAZH and their dummies on PHAZBH
+xazb phazb PHAZ DVDD VSS sg13g2_inv_1
+xlsaz PHAZ PHAZH DVDD VDDH VSS ns_lvlsh
+xlsazb phazb PHAZBH DVDD VDDH VSS ns_lvlsh
 
 * latch clock
 xck1 clkb CLK DVDD VSS sg13g2_inv_2
@@ -30,11 +29,11 @@ xck2 clki clkb DVDD VSS sg13g2_inv_4
 xbias IREF VBN VBP VBL AVDD VSS ns_bias
 
 * six channels
-xc0 CH0 RAMP VREF PHSH PHRH phazi phazb clki CMP0 VBN VBP VBL AVDD DVDD VSS ns_column
-xc1 CH1 RAMP VREF PHSH PHRH phazi phazb clki CMP1 VBN VBP VBL AVDD DVDD VSS ns_column
-xc2 CH2 RAMP VREF PHSH PHRH phazi phazb clki CMP2 VBN VBP VBL AVDD DVDD VSS ns_column
-xc3 CH3 RAMP VREF PHSH PHRH phazi phazb clki CMP3 VBN VBP VBL AVDD DVDD VSS ns_column
-xc4 CH4 RAMP VREF PHSH PHRH phazi phazb clki CMP4 VBN VBP VBL AVDD DVDD VSS ns_column
-xc5 CH5 RAMP VREF PHSH PHRH phazi phazb clki CMP5 VBN VBP VBL AVDD DVDD VSS ns_column
+xc0 CH0 RAMP VREF PHSH PHRH PHAZH PHAZBH clki CMP0 VBN VBP VBL AVDD DVDD VSS ns_column
+xc1 CH1 RAMP VREF PHSH PHRH PHAZH PHAZBH clki CMP1 VBN VBP VBL AVDD DVDD VSS ns_column
+xc2 CH2 RAMP VREF PHSH PHRH PHAZH PHAZBH clki CMP2 VBN VBP VBL AVDD DVDD VSS ns_column
+xc3 CH3 RAMP VREF PHSH PHRH PHAZH PHAZBH clki CMP3 VBN VBP VBL AVDD DVDD VSS ns_column
+xc4 CH4 RAMP VREF PHSH PHRH PHAZH PHAZBH clki CMP4 VBN VBP VBL AVDD DVDD VSS ns_column
+xc5 CH5 RAMP VREF PHSH PHRH PHAZH PHAZBH clki CMP5 VBN VBP VBL AVDD DVDD VSS ns_column
 
 .ends ns_slice

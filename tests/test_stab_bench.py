@@ -24,22 +24,27 @@ def devices(subckt_text):
 
 def test_switches_and_sensing_gates_are_cut():
     text, moved = stab_bench.open_preamp(read_case("stab_preamp.spice"))
-    assert moved == {"OUTP_SW": 2, "OUTN_SW": 2, "GATE_P": 1, "GATE_N": 1}
-    assert ".subckt ns_preamp_open XP XN OUTP OUTN PHAZ PHAZB VBN VBP AVDD VSS " \
+    assert moved == {"OUTP_SW": 1, "OUTN_SW": 1, "GATE_P": 1, "GATE_N": 1}
+    assert ".subckt ns_preamp_open XP XN OUTP OUTN PHAZH PHAZBH VBN VBP AVDD VSS " \
         "OUTP_SW OUTN_SW GATE_P GATE_N" in text
     nodes = devices(text)
-    assert nodes["XMSN1"] == ["XP", "PHAZ", "OUTN_SW", "VSS"]
-    assert nodes["XMSP1"] == ["OUTN_SW", "PHAZB", "XP", "AVDD"]
-    assert nodes["XMSN2"] == ["XN", "PHAZ", "OUTP_SW", "VSS"]
+    assert nodes["XMS1"] == ["XP", "PHAZH", "OUTN_SW", "VSS"]
     assert nodes["XM6"] == ["T", "GATE_P", "VSS", "VSS"]
     assert nodes["XM7"] == ["T", "GATE_N", "VSS", "VSS"]
+
+
+def test_switch_is_cut_at_its_output_end_either_way_round():
+    text, _ = stab_bench.open_preamp(read_case("stab_preamp.spice"))
+    assert devices(text)["XMS2"] == ["OUTP_SW", "PHAZH", "XN", "VSS"]
 
 
 def test_everything_else_is_kept():
     text, _ = stab_bench.open_preamp(read_case("stab_preamp.spice"))
     nodes = devices(text)
-    assert nodes["XM2"] == ["OUTN", "XP", "S", "VSS"]
-    assert nodes["XMDN1"] == ["XP", "PHAZB", "XP", "VSS"]
+    assert nodes["XM2A"] == ["OUTN", "XP", "S", "VSS"]
+    assert nodes["XM3B"] == ["OUTP", "XN", "S", "VSS"]
+    assert nodes["XMD1"] == ["XP", "PHAZBH", "XP", "VSS"]
+    assert nodes["XMD2"] == ["XN", "PHAZBH", "XN", "VSS"]
     assert nodes["XCWON"][:2] == ["OUTN", "VSS"]
     assert "XMB0" not in text
     assert text.rstrip().endswith(".ends ns_preamp_open")
@@ -52,10 +57,15 @@ def test_one_sided_sensing_is_refused():
 
 
 def test_missing_switch_is_refused():
-    faulty = read_case("stab_preamp.spice").replace("XMSN2 XN PHAZ OUTP", "XMSN2 XN PHAZ XN")
-    faulty = faulty.replace("XMSP2 XN PHAZB OUTP", "XMSP2 XN PHAZB XN")
+    faulty = read_case("stab_preamp.spice").replace("XMS2 OUTP PHAZH XN", "XMS2 XN PHAZH XN")
     with pytest.raises(BenchError, match="auto-zero switches"):
         stab_bench.open_preamp(faulty)
+
+
+def test_old_phase_ports_are_refused():
+    old = read_case("stab_preamp.spice").replace("PHAZH PHAZBH VBN", "PHAZ PHAZB VBN")
+    with pytest.raises(BenchError, match="no port PHAZH"):
+        stab_bench.open_preamp(old)
 
 
 def test_missing_cell_is_refused():
@@ -66,21 +76,40 @@ def test_missing_cell_is_refused():
 def test_figures_are_read_and_other_values_ignored():
     figures, errors = stab_bench.read_figures(read_case("stab_log.txt"))
     assert errors == []
-    assert figures == {"pm_az_deg": 88.6733, "ugf_az_hz": 7.08934e6, "a0_az_db": 30.094,
-                       "pm_cm_deg": 105.035, "ugf_cm_hz": 402593.0, "a0_cm_db": 11.6861}
+    assert figures == {"az_level_v": 0.871296, "az_low_mv": 75.2683, "az_high_mv": 102.459,
+                       "gain_db": 32.9436, "bw_hz": 2.5521e6, "psrr_db": 47.7064,
+                       "pm_az_deg": 91.8682, "ugf_az_hz": 1.1787e7, "a0_az_db": 32.9436,
+                       "pm_cm_az_deg": 101.955, "ugf_cm_az_hz": 1.05281e6, "a0_cm_az_db": 15.2811,
+                       "pm_cm_conv_deg": 86.3259, "ugf_cm_conv_hz": 1.04272e7,
+                       "a0_cm_conv_db": 25.3095}
 
 
 def test_errors_and_repeats_void_the_run():
-    log = read_case("stab_log.txt") + "pm_cm_deg = 50\nError: no such vector t_cm\n"
+    log = read_case("stab_log.txt") + "pm_cm_conv_deg = 50\nError: no such vector t_cm_conv\n"
     _, errors = stab_bench.read_figures(log)
-    assert "pm_cm_deg printed twice" in errors
-    assert "Error: no such vector t_cm" in errors
+    assert "pm_cm_conv_deg printed twice" in errors
+    assert "Error: no such vector t_cm_conv" in errors
 
 
 def test_missing_margin_is_not_a_figure():
-    log = read_case("stab_log.txt").replace("pm_cm_deg = 105.035\n", "")
+    log = read_case("stab_log.txt").replace("pm_cm_az_deg = 101.955\n", "")
     figures, _ = stab_bench.read_figures(log)
-    assert "pm_cm_deg" not in figures
+    assert "pm_cm_az_deg" not in figures
+    assert "pm_cm_az_deg" in stab_bench.REQUIRED
+
+
+def test_common_mode_margin_is_the_worse_state():
+    figures, _ = stab_bench.read_figures(read_case("stab_log.txt"))
+    assert stab_bench.common_mode_margin(figures) == (86.3259, "conv")
+    figures["pm_cm_az_deg"] = 60.0
+    assert stab_bench.common_mode_margin(figures) == (60.0, "az")
+
+
+@pytest.mark.parametrize("state", ["az", "conv"])
+def test_both_states_are_required(state):
+    figures, _ = stab_bench.read_figures(read_case("stab_log.txt"))
+    del figures[f"pm_cm_{state}_deg"]
+    assert [name for name in stab_bench.REQUIRED if name not in figures] == [f"pm_cm_{state}_deg"]
 
 
 def test_includes_are_made_absolute():
