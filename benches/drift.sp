@@ -14,8 +14,10 @@ vvddh vddh 0 {vddh}
 iref avdd iref 1u
 xbias iref vbn vbp vbl avdd 0 ns_bias
 
-* bus: reset level 1.6 V, a full-scale bright step for the whole signal window, then back
-vbus bus_s 0 pwl(0 1.6 {tbright} 1.6 {tbright+1n} 1.1 {tback} 1.1 {tback+1n} 1.6)
+* bus: reset level 1.6 V, a 2 mV dip for the small-signal gain, a full-scale bright step
+* for the whole signal window, then back
+vbus bus_s 0 pwl(0 1.6 2.7u 1.6 2.701u 1.598 3.5u 1.598 3.501u 1.6
++ {tbright} 1.6 {tbright+1n} 1.1 {tback} 1.1 {tback+1n} 1.6)
 rbus bus_s ch 40k
 
 * phases from DVDD logic: PHR falls at edge 42, PHAZ at edge 44, PHS stays high;
@@ -56,18 +58,24 @@ meas tran xn_before find v(xcol.xn) at=2.58u
 meas tran xn_after find v(xcol.xn) at=49.76u
 meas tran outn_bright find v(xcol.outn) at=47.7u
 
-* gain from the bus to XP - XN, from the bright step 1 us either side of its edge
-meas tran bus_dark find v(ch) at={tbright-1u}
-meas tran bus_bright find v(ch) at={tbright+1u}
-meas tran d_dark find dxy at={tbright-1u}
-meas tran d_bright find dxy at={tbright+1u}
-let gain_xp = (d_bright - d_dark) / (bus_bright - bus_dark)
+* Take the gain from the bus to XP - XN from the 2 mV dip, with the preamp near balance as at
+* a decision. The bright step (edge 94, 3.94 us) rails the outputs, and their swing pulls XN
+* down through the pair's gate capacitance, so its gain reads about a third low.
+meas tran bus_level find v(ch) at=2.68u
+meas tran bus_dip find v(ch) at=3.48u
+meas tran d_level find dxy at=2.68u
+meas tran d_dip find dxy at=3.48u
+meas tran bus_bright find v(ch) at=4.94u
+meas tran d_bright find dxy at=4.94u
+let gain_xp = (d_dip - d_level) / (bus_dip - bus_level)
+let gain_bright = (d_bright - d_level) / (bus_bright - bus_level)
 
 * drift referred to the input
 let drift_lsb = (d_after - d_before) / gain_xp / (0.5/1024)
 let xp_droop_mv = (xp_after - xp_before) * 1000
 let xn_droop_mv = (xn_after - xn_before) * 1000
 echo "gain_xp = $&gain_xp"
+echo "gain_bright = $&gain_bright"
 echo "drift_lsb = $&drift_lsb"
 echo "xp_droop_mv = $&xp_droop_mv"
 echo "xn_droop_mv = $&xn_droop_mv"

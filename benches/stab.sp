@@ -219,16 +219,23 @@ set plot_cm_conv_i = $curplot
 alter icmn acmag=0
 alter icmp acmag=0
 
-* preamp gain and bandwidth from XP - XN to OUTP - OUTN, driven through the ramp
+* preamp gain from XP - XN to OUTP - OUTN, driven through the ramp
+* The bandwidth that sets the noise is that of the whole path from the ramp (or the bus) to
+* the outputs, which includes the feedback of the outputs onto the floating XP and XN through
+* the pair's gate-drain capacitance; bw_open_hz leaves that feedback out.
 alter vramp acmag=1
 ac dec 40 10 10g
 let gain = mag((v(outp) - v(outn)) / (v(xp) - v(xn)))
 let gain_db = db(gain[0])
 let corner_gain = gain[0] / sqrt(2)
-meas ac f_corner when gain=corner_gain fall=1
+meas ac f_open when gain=corner_gain fall=1
 meas ac gain_1m find gain at=1e6
+let path = mag(v(outp) - v(outn))
+let corner_path = path[0] / sqrt(2)
+meas ac f_path when path=corner_path fall=1
 echo "gain_db = $&gain_db"
-echo "bw_hz = $&f_corner"
+echo "bw_hz = $&f_path"
+echo "bw_open_hz = $&f_open"
 set gain_at_1m = $&gain_1m
 alter vramp acmag=0
 

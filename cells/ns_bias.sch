@@ -119,7 +119,7 @@ C {lab_pin.sym} 1280 -10 0 1 {name=l31 lab=CMREF}
 C {lab_pin.sym} 1280 -40 0 1 {name=l32 lab=AVDD}
 T {0.5 uA into the reference} 1320 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=MC
-l=2u
+l=2.5u
 w=0.3u
 ng=1
 m=1
@@ -131,7 +131,7 @@ C {lab_pin.sym} -20 220 0 0 {name=l34 lab=CMREF}
 C {lab_pin.sym} 20 250 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 220 0 1 {name=l36 lab=VSS}
 T {common-mode reference: a thick-oxide diode
-in moderate inversion sits about 0.19 V above
+in moderate inversion sits about 0.2 V above
 the pair's Vgs, so the auto-zero level tracks
 the bottom of its window} 60 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 220 0 0 {name=MPL

@@ -31,8 +31,8 @@ T {tail 3 uA, 3x MB1 in ns_bias;
 wide for a Vdsat near 0.1 V at 0 C} 60 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 -300 0 0 {name=M2A
 l=0.5u
-w=40u
-ng=4
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -42,12 +42,13 @@ C {lab_pin.sym} 400 -300 0 0 {name=l6 lab=XP}
 C {lab_pin.sym} 440 -270 0 1 {name=l7 lab=S}
 C {lab_pin.sym} 440 -300 0 1 {name=l8 lab=VSS}
 T {thick oxide: no gate current on XP.
-Weak inversion, wide for a low Vgs
-at 1.08 V and 0 C} 480 -260 0 0 0.2 0.2 {}
+Weak inversion at W/L 80 a side for
+a low Vgs at 1.08 V and 0 C; wider
+adds gate-drain capacitance} 480 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 -300 0 0 {name=M2B
 l=0.5u
-w=40u
-ng=4
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -60,8 +61,8 @@ T {second half of M2
 for the common-centroid pair} 900 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -300 0 0 {name=M3A
 l=0.5u
-w=40u
-ng=4
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -73,8 +74,8 @@ C {lab_pin.sym} 1280 -300 0 1 {name=l16 lab=VSS}
 T {matched to M2A} 1320 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=M3B
 l=0.5u
-w=40u
-ng=4
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -196,19 +197,51 @@ C {lab_pin.sym} -20 480 0 0 {name=l50 lab=PHAZBH}
 C {lab_pin.sym} 20 510 0 1 {name=l51 lab=XN}
 C {lab_pin.sym} 20 480 0 1 {name=l52 lab=VSS}
 T {half-size dummy} 60 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 480 0 0 {name=CWOP
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 480 0 0 {name=MN1
+l=0.5u
+w=18u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 440 450 0 1 {name=l53 lab=OUTP}
+C {lab_pin.sym} 400 480 0 0 {name=l54 lab=XP}
+C {lab_pin.sym} 440 510 0 1 {name=l55 lab=OUTP}
+C {lab_pin.sym} 440 480 0 1 {name=l56 lab=VSS}
+T {neutralises the 12 fF gate-drain capacitance
+of M2A and M2B from the other output.
+Without it their Miller feedback onto the
+floating XP triples the noise bandwidth} 480 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 480 0 0 {name=MN2
+l=0.5u
+w=18u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 860 450 0 1 {name=l57 lab=OUTN}
+C {lab_pin.sym} 820 480 0 0 {name=l58 lab=XN}
+C {lab_pin.sym} 860 510 0 1 {name=l59 lab=OUTN}
+C {lab_pin.sym} 860 480 0 1 {name=l60 lab=VSS}
+T {matched to MN1} 900 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 480 0 0 {name=CWOP
 model=cparasitic
 C=5f
 spiceprefix=X
 }
-C {lab_pin.sym} 420 450 0 0 {name=l53 lab=OUTP}
-C {lab_pin.sym} 420 510 0 0 {name=l54 lab=VSS}
-T {output wire to the latch} 480 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 480 0 0 {name=CWON
+C {lab_pin.sym} 1260 450 0 0 {name=l61 lab=OUTP}
+C {lab_pin.sym} 1260 510 0 0 {name=l62 lab=VSS}
+T {output wire to the latch} 1320 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 740 0 0 {name=CWON
 model=cparasitic
 C=5f
 spiceprefix=X
 }
-C {lab_pin.sym} 840 450 0 0 {name=l55 lab=OUTN}
-C {lab_pin.sym} 840 510 0 0 {name=l56 lab=VSS}
-T {output wire to the latch} 900 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 710 0 0 {name=l63 lab=OUTN}
+C {lab_pin.sym} 0 770 0 0 {name=l64 lab=VSS}
+T {output wire to the latch} 60 780 0 0 0.2 0.2 {}
+T {No load capacitor: the devices give each output about 90 fF, which sets 2.1 to 2.8 MHz
+from the ramp to the outputs over the corners. A MIM capacitor would add the
+capacitor corner (10 %) to the temperature spread of the output conductance.} -400 1060 0 0 0.3 0.3 {}

@@ -13,7 +13,7 @@ BREAK_PORTS = ["OUTP_SW", "OUTN_SW", "GATE_P", "GATE_N"]
 LOOPS = ["az", "cm_az", "cm_conv"]
 FIGURES = [f"{kind}_{loop}_{unit}" for loop in LOOPS
            for kind, unit in (("pm", "deg"), ("ugf", "hz"), ("a0", "db"))]
-FIGURES += ["gain_db", "bw_hz", "psrr_db", "az_level_v", "az_low_mv", "az_high_mv"]
+FIGURES += ["gain_db", "bw_hz", "bw_open_hz", "psrr_db", "az_level_v", "az_low_mv", "az_high_mv"]
 REQUIRED = ["pm_az_deg", "pm_cm_az_deg", "pm_cm_conv_deg"]
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$")
