@@ -144,7 +144,7 @@ C {lab_pin.sym} 20 250 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 220 0 1 {name=l36 lab=VSS}
 T {matched to M6} 60 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 220 0 0 {name=MS1
-l=0.45u
+l=0.6u
 w=0.6u
 ng=1
 m=1
@@ -155,10 +155,11 @@ C {lab_pin.sym} 440 190 0 1 {name=l37 lab=XP}
 C {lab_pin.sym} 400 220 0 0 {name=l38 lab=PHAZH}
 C {lab_pin.sym} 440 250 0 1 {name=l39 lab=OUTN}
 C {lab_pin.sym} 440 220 0 1 {name=l40 lab=VSS}
-T {auto-zero switch, gate on a VDDH phase;
-off at 0 V it leaks under 1 fA onto XP} 480 260 0 0 0.2 0.2 {}
+T {auto-zero switch, gate on a VDDH phase.
+L 0.6 um: at 0.45 um it leaks 0.3 pA at ff,
+85 C while a bright pixel pulls OUTN low} 480 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 220 0 0 {name=MD1
-l=0.45u
+l=0.6u
 w=0.3u
 ng=1
 m=1
@@ -172,7 +173,7 @@ C {lab_pin.sym} 860 220 0 1 {name=l44 lab=VSS}
 T {half-size dummy, turns on
 as MS1 turns off} 900 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 220 0 0 {name=MS2
-l=0.45u
+l=0.6u
 w=0.6u
 ng=1
 m=1
@@ -185,7 +186,7 @@ C {lab_pin.sym} 1280 250 0 1 {name=l47 lab=OUTP}
 C {lab_pin.sym} 1280 220 0 1 {name=l48 lab=VSS}
 T {matched to MS1 on XN} 1320 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MD2
-l=0.45u
+l=0.6u
 w=0.3u
 ng=1
 m=1

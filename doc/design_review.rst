@@ -96,7 +96,9 @@ added S1 and S2. S3 and S4 were found by the first transistor runs of the whole 
        PMOS 0.24 V of gate drive while a bright pixel drives OUTN to AVDD. Its leakage onto
        XP costs several LSB over a line.
      - risks codes rows
-     - The PHAZ and PHAZB drivers in ns_slice are kit inverters supplied from AVDD.
+     - The PHAZ and PHAZB drivers in ns_slice were kit inverters supplied from AVDD. The
+       auto-zero switches are now thick-oxide NMOS on VDDH phases (PHAZH, and PHAZBH for
+       their dummies), so no switch gate depends on AVDD or DVDD.
      - The drift bench (``benches/drift.sp``) holds a full-scale bright pixel on one column for
        a whole 1072-clock line. Its crossing runs split AVDD and DVDD both ways at ff and
        85 C. XP moved by 2.4 mV at most there, while XN fell by 15 to 19 mV (S3), so the
@@ -119,10 +121,15 @@ added S1 and S2. S3 and S4 were found by the first transistor runs of the whole 
        assumed gain of 0.43; the offset bench measured 0.34 from the ramp to XP - XN
        before CX was added, so the input figures may be up to a quarter higher.
      - blocks full-scale codes
-     - Open. A thick-oxide pair needs about 0.7 V of Vgs, which leaves no headroom under a
-       0.8 V auto-zero level at 1.08 V. A smaller pair, a cascode on its drains, or a
-       leakage-free input stage are the candidates.
-     - drift bench at every corner and at the crossings; listed in ``signoff/pending``.
+     - Every gate and junction on XP and XN is thick oxide: an sg13_hv_nmos pair in weak
+       inversion, and sg13_hv_nmos auto-zero switches 0.6 um long with half-size dummies, on
+       VDDH phases from two more level shifters. The loads and the tail run in weak
+       inversion, and thick-oxide triode devices with a thick-oxide reference place the
+       auto-zero level at least 72 mV inside its window at ss_cold, sf_cold and ss_hot.
+     - The drift bench refers XP - XN to the input through its own gain near balance and
+       gives at most 0.05 LSB at 85 C at every corner (``signoff sim
+       signoff/notch_stripe.toml drift --corner C --at temp=85``). The full-scale row is
+       still listed in ``signoff/pending``.
    * - S4
      - The latch decides at a rising edge and the controller samples ``cmp`` at the next one,
        so count 0 of the offset conversion read the decision taken at edge 44, still in

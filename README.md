@@ -18,8 +18,8 @@ Using Dynamic Column Fixed-Pattern Noise Reduction" (IEEE Journal of Solid-State
  COL0..COL5 ---[hv sel1..3]--n--[hv sel4,5]-- CH --[Ss]-- PS --||CS--+-- XP --+
                                                  \--[Sr]-- PR --||CS'-+-- XN --+-- ns_preamp -- ns_latch -- CMP
                                       RAMP --||CR-- XP    VREF --||CR'-- XN
- SEL1..5, PHR, PHS --[ns_lvlsh x7]-- SELH1..5, PHRH, PHSH (VDDH)
- PHAZ --[kit inverters on AVDD]-- PHAZ, PHAZB      CLK --[kit buffers on DVDD]-- latch clock
+ SEL1..5, PHR, PHS, PHAZ --[ns_lvlsh x9]-- SELH1..5, PHRH, PHSH, PHAZH, PHAZBH (VDDH)
+ CLK --[kit buffers on DVDD]-- latch clock
  IREF --[ns_bias]-- VBN, VBP, VBL (shared by the six columns)
  CMP0..5 --> ns_ctrl (sequencer, LFSR, Gray counter, captures, subtraction, column-order restore)
 ```
@@ -55,14 +55,12 @@ flow_violations have no bench yet, and `signoff/pending` lists them with every c
 fault still to be built.
 
 The drift bench is not a row. It holds a full-scale bright pixel on one column for a whole
-1072-clock line and reports the change of XP - XN at the input. The thin-oxide input pair's
-gate current gives 18 LSB at tt, 4.4 LSB at ss_cold and 86 LSB at ff with 85 C, with AVDD and
-DVDD split either way (schematic, `signoff sim signoff/notch_stripe.toml drift` at each corner
-and with `--at vdd=1.32 --at temp=85` or `vdd=1.08` at ff_cold). The bench takes the gain from
-the bus to XP - XN as 0.43, which may be high by up to a quarter, so these figures are a lower
-bound. The benches of the rows run a 128-code window and do not
-reach this case, so the codes rows above say nothing about codes near full scale. It stands
-in `signoff/pending` and in the design review table as finding S3.
+1072-clock line and reports the change of XP - XN referred to the input, through the gain from
+the bus to XP - XN that it measures on a 2 mV dip near balance. The input pair and the
+auto-zero switches are thick-oxide, and the bench gives at most 0.05 LSB (ff_cold at 85 C;
+schematic, `signoff sim signoff/notch_stripe.toml drift --corner C --at temp=85` at every
+corner). The benches of the rows run a 128-code window and do not reach this case, so the
+codes rows above say nothing about codes near full scale until the full-scale row exists.
 
 ## Using it
 
