@@ -59,8 +59,8 @@ meas tran xn_after find v(xcol.xn) at=49.76u
 meas tran outn_bright find v(xcol.outn) at=47.7u
 
 * Take the gain from the bus to XP - XN from the 2 mV dip, with the preamp near balance as at
-* a decision. The bright step (edge 94, 3.94 us) rails the outputs, and their swing pulls XN
-* down through the pair's gate capacitance, so its gain reads about a third low.
+* a decision and at both readings of XP - XN. The bright step (edge 94, 3.94 us) rails the
+* outputs, so its gain leaves out their feedback through the pair's gate-drain capacitance.
 meas tran bus_level find v(ch) at=2.68u
 meas tran bus_dip find v(ch) at=3.48u
 meas tran d_level find dxy at=2.68u

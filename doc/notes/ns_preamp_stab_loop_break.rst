@@ -27,3 +27,15 @@ The devices are found by their connections, not by their names, so the copy
 follows an extracted preamp. When the preamp is no longer a cell of its own
 (for example once ns_column is drawn), the script stops with "no subcircuit
 ns_preamp", and it must learn to cut the loop inside the new cell.
+
+The common-mode loop has more gain and bandwidth in a conversion than in auto-zero, where
+the closed switches tie the outputs to XP, XN and their capacitors. The deck therefore
+measures it twice. After
+the auto-zero sweeps it sets PHAZ and PHR low and holds XP, XN and PR of every channel at
+their auto-zero levels, each through 1 ohm and a 1e12 H inductor, which resonates with the
+node near 0.2 Hz, far below the sweep. It prints ``pm_cm_az_deg`` and ``pm_cm_conv_deg``, and
+the script reports the worse as ``pm_cm_deg``. The conversion state also gives the preamp's
+gain, its bandwidth from the ramp to the outputs (``bw_hz``) and from XP - XN
+(``bw_open_hz``), and ``psrr_db``, the gain at 1 MHz over the output common mode per volt of
+AVDD at 1 MHz. A matched preamp puts no supply signal into its differential output, so this
+is the single-ended rejection, which the latch's own common-mode rejection then improves.
