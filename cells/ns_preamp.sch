@@ -243,6 +243,6 @@ spiceprefix=X
 C {lab_pin.sym} 0 710 0 0 {name=l63 lab=OUTN}
 C {lab_pin.sym} 0 770 0 0 {name=l64 lab=VSS}
 T {output wire to the latch} 60 780 0 0 0.2 0.2 {}
-T {No load capacitor: the devices give each output about 90 fF, which sets 2.1 to 2.8 MHz
+T {No load capacitor: the devices give each output about 75 fF, which sets 2.1 to 2.8 MHz
 from the ramp to the outputs over the corners. A MIM capacitor would add the
 capacitor corner (10 %) to the temperature spread of the output conductance.} -400 1060 0 0 0.3 0.3 {}
