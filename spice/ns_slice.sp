@@ -21,6 +21,10 @@ xazb phazb PHAZ DVDD VSS sg13g2_inv_1
 xlsaz PHAZ PHAZH DVDD VDDH VSS ns_lvlsh
 xlsazb phazb PHAZBH DVDD VDDH VSS ns_lvlsh
 
+* auto-zero phase lines across the six columns
+xwphazh PHAZH VSS cparasitic c=15f
+xwphazbh PHAZBH VSS cparasitic c=15f
+
 * latch clock
 xck1 clkb CLK DVDD VSS sg13g2_inv_2
 xck2 clki clkb DVDD VSS sg13g2_inv_4
