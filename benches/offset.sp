@@ -8,13 +8,13 @@
 * falls at edge 5 and PHAZ at edge 7, as at edges 42 and 44 of a line, and the ramp holds its
 * start for eight clocks while the preamp, whose output pole lies near 1 MHz, settles from the step.
 .param tclk=40n t0=20n tedge=1n tout=0.3n
-.param tphr={t0+5*tclk+tout} tphaz={t0+7*tclk+tout} trun={t0+15*tclk} tstop=4u
+.param tphr={t0+5*tclk+tout} tphaz={t0+7*tclk+tout} trun={t0+15*tclk} tstop={t0+39*tclk}
 
 * set the levels
-* The ramp sits at VREF through the auto-zero, then rises from VREF - below to VREF + above at
-* 0.12 mV per clock.
+* The ramp sits at VREF through the auto-zero, then rises from 12 LSB below VREF to 12 LSB above
+* it at the line's slope of 1 LSB per clock.
 .param vref=0.6 vg=2.3
-.param below=5m above=5m
+.param below={12*0.5/1024} above={12*0.5/1024}
 
 * apply the supplies
 vavdd avdd 0 {avdd}
@@ -24,8 +24,8 @@ vvddh vddh 0 {vddh}
 * drive the clock through the slice's kit inverters on DVDD
 vclk clk_s 0 pulse(0 {vdd} {t0-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clk_s clk 100
-xck1 clkb clk dvdd 0 sg13g2_inv_2
-xck2 clki clkb dvdd 0 sg13g2_inv_4
+xck1 clkb clk avdd 0 sg13g2_inv_2
+xck2 clki clkb avdd 0 sg13g2_inv_4
 
 * drive the phases from the controller's output buffers
 * Every phase starts high, because the operating point fails with PS and PR floating behind open
@@ -74,6 +74,9 @@ xpcal colcal gcal vddh 0 ns_pixel
 xcol ch ramp vref phsh phrh phazh phazbh clki cmp vbn vbp vbl avdd dvdd 0 ns_column
 xload cmpb cmp dvdd 0 sg13g2_buf_1
 
+* start the latch's second stage with CMP high, so the first decisions must overturn it
+.ic v(xcol.xl.b1)={vdd} v(xcol.xl.b2)=0
+
 .control
 set num_threads=1
 
@@ -89,7 +92,7 @@ reset
 * Limit the step to 0.2 ns. Longer Gear steps damp the latch's regeneration near the threshold
 * and move the trip by one or two clocks.
 save v(ramp) v(xcol.xp) v(xcol.xn) v(phazh) v(clki) v(cmp)
-tran 0.5n 4u 0 0.2n
+tran 0.5n 1.7u 0 0.2n
 
 * write the run on a 0.5 ns grid
 linearize

@@ -54,8 +54,8 @@ xlsazb phazb phazbh dvdd vddh 0 ns_lvlsh
 * The latch clock is held low, so the latch loads the preamp in its reset state;
 * a clock held high leaves it at a metastable operating point.
 vclk clk 0 0
-xck1 clkb clk dvdd 0 sg13g2_inv_2
-xck2 clki clkb dvdd 0 sg13g2_inv_4
+xck1 clkb clk avdd 0 sg13g2_inv_2
+xck2 clki clkb avdd 0 sg13g2_inv_4
 
 * ramp and reference at their auto-zero level
 vramp ramp_s 0 dc {vref} ac 0
@@ -182,6 +182,7 @@ alter vcmn acmag=1
 alter vcmp acmag=1
 ac dec 40 10 10g
 let tv_cm = -(v(outn) + v(outp)) / (v(gate_n) + v(gate_p))
+let cm_response = mag((v(outn) + v(outp)) / 2)
 set plot_cm_az_v = $curplot
 alter vcmn acmag=0
 alter vcmp acmag=0
@@ -190,6 +191,24 @@ alter icmp acmag=1
 ac dec 40 10 10g
 let ti_cm = ((1 + i(vcmn)) + (1 + i(vcmp))) / (-i(vcmn) - i(vcmp))
 set plot_cm_az_i = $curplot
+alter icmn acmag=0
+alter icmp acmag=0
+
+* balance of the common-mode sense: the output common mode for a differential injection at the
+* sensing gates against that for a common-mode one, at the lowest frequency
+* A sense that follows both outputs alike gives no common mode from the differential injection,
+* so cm_balance is 1. One that follows a single output gives 0.5.
+alter vcmn acmag=1
+alter vcmp acmag=1
+alter vcmp acphase=180
+ac dec 40 10 10g
+let cm_from_dm = mag((v(outn) + v(outp)) / 2)
+let cm_from_cm = {$plot_cm_az_v}.cm_response
+let cm_balance = cm_from_cm[0] / (cm_from_cm[0] + cm_from_dm[0])
+echo "cm_balance = $&cm_balance"
+alter vcmn acmag=0
+alter vcmp acmag=0
+alter vcmp acphase=0
 
 * conversion state: switches open, XP, XN and PR held at their auto-zero levels
 alterparam vxp = $hold_xp
@@ -272,6 +291,8 @@ foreach loop az cm_az cm_conv
       let k = 1
       while k <= crossings
         let edge = floor((k + 1) / 2)
+        let f_cross = -1
+        let pm_cross = -1000
         if (k - 2*floor(k/2)) = above[0]
           meas ac f_cross when gain=1 fall=$&edge
         else

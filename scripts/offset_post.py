@@ -68,6 +68,8 @@ def measure(wave):
     if ideal - line_meas.value_at(time, ramp, first) < 1e-3:
         raise MeasurementError("the ramp is not below its auto-zero level at its start")
     level = 0.5 * float(np.max(cmp))
+    if cmp[0] < level:
+        raise MeasurementError("CMP does not start high, so the latch's start state is unknown")
     if line_meas.value_at(time, cmp, first + 0.5 * period) > level:
         raise MeasurementError(
             "CMP is high at the start of the ramp: the offset lies below the window")

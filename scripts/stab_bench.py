@@ -13,8 +13,9 @@ BREAK_PORTS = ["OUTP_SW", "OUTN_SW", "GATE_P", "GATE_N"]
 LOOPS = ["az", "cm_az", "cm_conv"]
 FIGURES = [f"{kind}_{loop}_{unit}" for loop in LOOPS
            for kind, unit in (("pm", "deg"), ("ugf", "hz"), ("a0", "db"))]
-FIGURES += ["gain_db", "bw_hz", "bw_open_hz", "psrr_db", "az_level_v", "az_low_mv", "az_high_mv"]
-REQUIRED = ["pm_az_deg", "pm_cm_az_deg", "pm_cm_conv_deg"]
+FIGURES += ["gain_db", "bw_hz", "bw_open_hz", "psrr_db", "az_level_v", "az_low_mv", "az_high_mv",
+            "cm_balance"]
+REQUIRED = ["pm_az_deg", "pm_cm_az_deg", "pm_cm_conv_deg", "cm_balance"]
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -94,13 +95,13 @@ def open_preamp(netlist_text):
             moved[gate_ends[gate]] += 1
         opened.append(" ".join(tokens))
 
-    # check that both halves are cut alike
-    pairs = (("OUTN_SW", "OUTP_SW", "auto-zero switches from XP to OUTN and from XN to OUTP"),
-             ("GATE_P", "GATE_N", "gates on OUTP and on OUTN"))
-    for first, second, what in pairs:
-        if not moved[first] or moved[first] != moved[second]:
-            raise BenchError(f"{CELL} has {moved[first]} and {moved[second]} {what}, "
-                             "so the loop cannot be cut alike on both outputs")
+    # check that both auto-zero switches are cut and that some gate senses the outputs
+    # A one-sided common-mode sense is cut as it is drawn, and the bench's balance figure shows it.
+    if not moved["OUTN_SW"] or moved["OUTN_SW"] != moved["OUTP_SW"]:
+        raise BenchError(f"{CELL} has {moved['OUTN_SW']} and {moved['OUTP_SW']} auto-zero switches "
+                         "from XP to OUTN and from XN to OUTP, so the loop cannot be cut alike")
+    if not moved["GATE_P"] + moved["GATE_N"]:
+        raise BenchError(f"{CELL} has no gate on OUTP or OUTN, so there is no common-mode loop")
 
     text = [f"* {CELL} with its auto-zero switches and output-sensing gates on own ports",
             f".subckt {OPENED} {' '.join(ports + BREAK_PORTS)}"]
@@ -148,6 +149,12 @@ def read_figures(log_text):
     return figures, errors
 
 
+def margin_errors(figures):
+    """Phase margins that no loop can have: a margin outside 0 to 180 deg is a wrong measurement."""
+    return [f"{name} = {value:.6g} lies outside 0 to 180 deg" for name, value in figures.items()
+            if name.startswith("pm_") and not 0 <= value <= 180]
+
+
 def common_mode_margin(figures):
     """The worse common-mode margin of the two states, the state it comes from."""
     states = [(figures[f"pm_cm_{state}_deg"], state) for state in ("az", "conv")
@@ -189,6 +196,7 @@ def main():
         handle.write(log_text)
 
     figures, errors = read_figures(log_text)
+    errors += margin_errors(figures)
     for line in log_text.splitlines():
         if line.startswith("stab:"):
             print(line, flush=True)

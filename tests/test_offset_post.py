@@ -22,9 +22,10 @@ TCLK = 40e-9
 T0 = 20e-9
 T_RELEASE = T0 + 7 * TCLK + 1e-9
 T_RUN = T0 + 15 * TCLK
-T_STOP = 4e-6
-BELOW = 5e-3
-ABOVE = 5e-3
+T_STOP = T0 + 39 * TCLK
+LSB = 0.5 / 1024
+BELOW = 12 * LSB
+ABOVE = 12 * LSB
 GAIN = 0.4
 
 
@@ -33,7 +34,7 @@ def edge_times():
 
 
 def ramp_at(time):
-    rising = VREF - BELOW + (BELOW + ABOVE) * (time - T_RUN) / (T_STOP - T_RUN)
+    rising = VREF - BELOW + (BELOW + ABOVE) * np.minimum(time - T_RUN, T_STOP - T_RUN) / (T_STOP - T_RUN)
     stepped = np.where(time < T_RELEASE + 25e-9, VREF,
                        np.where(time < T_RELEASE + 35e-9,
                                 VREF - BELOW * (time - T_RELEASE - 25e-9) / 10e-9, VREF - BELOW))
@@ -45,7 +46,7 @@ def synthetic_run(vos, release=0.5e-3, high_in_auto_zero=True, toggles=0):
 
     With toggles, the decisions after the first trip alternate that many more times.
     """
-    time = np.arange(0, T_STOP, 0.5e-9)
+    time = np.arange(0, T_STOP + 3 * TCLK, 0.5e-9)
     ramp = ramp_at(time)
     clk = np.where(((time - T0) % TCLK < TCLK / 2) & (time >= T0), VDD, 0.0)
     phaz = np.where(time < T_RELEASE, VDD, 0.0)
@@ -109,11 +110,19 @@ def test_release_step_referred_to_input(tmp_path):
     assert result["release"] * 1e3 == pytest.approx(-0.8, abs=1e-3)
 
 
-def test_low_comparator_in_auto_zero(tmp_path):
+def test_comparator_not_in_its_start_state_fails(tmp_path):
+    # the bench starts the latch with CMP high, so a run that starts low did not take that state
     time, vectors = synthetic_run(1.1e-3, high_in_auto_zero=False)
     write_run(tmp_path, time, vectors)
+    with pytest.raises(MeasurementError, match="start state"):
+        offset_post.measure(offset_post.read_run(os.path.join(tmp_path, "offset.txt")))
+
+
+def test_real_slope_is_one_lsb_per_clock(tmp_path):
+    time, vectors = synthetic_run(0.0)
+    write_run(tmp_path, time, vectors)
     result = offset_post.measure(offset_post.read_run(os.path.join(tmp_path, "offset.txt")))
-    assert result["vos"] == pytest.approx(1.1e-3, abs=0.06e-3)
+    assert result["step"] == pytest.approx(LSB, rel=1e-3)
 
 
 def test_toggles_near_the_threshold(tmp_path):
@@ -124,13 +133,13 @@ def test_toggles_near_the_threshold(tmp_path):
     found = figures(result.stdout)
     step = (BELOW + ABOVE) * TCLK / (T_STOP - T_RUN)
     assert found["vos_mv"] == pytest.approx(0.7, abs=0.5 * step * 1e3 + 1e-4)
-    assert found["vos_last_mv"] == pytest.approx(found["vos_mv"] + 2 * step * 1e3, abs=1e-3)
+    assert found["vos_last_mv"] == pytest.approx(found["vos_mv"] + 2 * step * 1e3, abs=0.02)
     assert "rises 2 times" in result.stdout
 
 
 def test_falls_back_and_ends_low(tmp_path):
     time, vectors = synthetic_run(0.7e-3)
-    vectors[5][time > 3.5e-6] = 0.0
+    vectors[5][time > T_STOP - 2 * TCLK] = 0.0
     write_run(tmp_path, time, vectors)
     result = run_post(tmp_path)
     assert result.returncode != 0

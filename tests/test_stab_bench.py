@@ -50,9 +50,18 @@ def test_everything_else_is_kept():
     assert text.rstrip().endswith(".ends ns_preamp_open")
 
 
-def test_one_sided_sensing_is_refused():
+def test_one_sided_sensing_is_cut_as_drawn():
+    # both triode gates on OUTP: each is cut where it is, so the balance figure can show it
     faulty = read_case("stab_preamp.spice").replace("XM7 T OUTN VSS VSS", "XM7 T OUTP VSS VSS")
-    with pytest.raises(BenchError, match="2 and 0 gates"):
+    text, moved = stab_bench.open_preamp(faulty)
+    assert moved["GATE_P"] == 2 and moved["GATE_N"] == 0
+    assert devices(text)["XM7"][1] == "GATE_P"
+
+
+def test_no_sensing_gate_is_refused():
+    faulty = read_case("stab_preamp.spice").replace("XM7 T OUTN VSS VSS", "XM7 T T VSS VSS")
+    faulty = faulty.replace("XM6 T OUTP VSS VSS", "XM6 T T VSS VSS")
+    with pytest.raises(BenchError, match="no gate on OUTP or OUTN"):
         stab_bench.open_preamp(faulty)
 
 
@@ -81,7 +90,7 @@ def test_figures_are_read_and_other_values_ignored():
                        "pm_az_deg": 91.8682, "ugf_az_hz": 1.1787e7, "a0_az_db": 32.9436,
                        "pm_cm_az_deg": 101.955, "ugf_cm_az_hz": 1.05281e6, "a0_cm_az_db": 15.2811,
                        "pm_cm_conv_deg": 86.3259, "ugf_cm_conv_hz": 1.04272e7,
-                       "a0_cm_conv_db": 25.3095}
+                       "a0_cm_conv_db": 25.3095, "cm_balance": 1.0}
 
 
 def test_errors_and_repeats_void_the_run():
@@ -120,3 +129,9 @@ def test_includes_are_made_absolute():
     assert lines[4] == f".include {os.path.join(stab_bench.ROOT, 'spice', 'ns_column.sp')}"
     with pytest.raises(BenchError, match="cannot find"):
         stab_bench.compose("Title\n.include nowhere.sp\n", "/h", "/n", "/o")
+
+
+@pytest.mark.parametrize("value", [-3.0, 181.0, 268.0])
+def test_margin_outside_its_range_fails(value):
+    assert stab_bench.margin_errors({"pm_az_deg": value, "gain_db": 300.0})
+    assert stab_bench.margin_errors({"pm_az_deg": 60.0, "pm_cm_conv_deg": 90.0}) == []
