@@ -21,9 +21,16 @@ xazb phazb PHAZ DVDD VSS sg13g2_inv_1
 xlsaz PHAZ PHAZH DVDD VDDH VSS ns_lvlsh
 xlsazb phazb PHAZBH DVDD VDDH VSS ns_lvlsh
 
-* auto-zero phase lines across the six columns
-xwphazh PHAZH VSS cparasitic c=15f
-xwphazbh PHAZBH VSS cparasitic c=15f
+* lines across the six columns
+* About 20 fF for 120 um of wire at the 20 um column pitch. The select lines run inside the drawn
+* switch block, whose extracted wiring carries them.
+xwphazh PHAZH VSS cparasitic c=20f
+xwphazbh PHAZBH VSS cparasitic c=20f
+xwphrh PHRH VSS cparasitic c=20f
+xwphsh PHSH VSS cparasitic c=20f
+xwclk clki VSS cparasitic c=20f
+xwramp RAMP VSS cparasitic c=20f
+xwvref VREF VSS cparasitic c=20f
 
 * latch clock
 * Both drivers sit on AVDD. The reset PMOS of the latch's first stage have their sources on
