@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before any design work by reading the specification, the plan and the
 locked limits, working concrete cases by hand. Nothing was simulated in the review. The table
 keeps each finding with the test or run that now covers it. A second reading of the plan
-added S1 and S2. S3 and S4 were found by the first transistor runs of the whole slice.
+added S1 and S2. S3 and S4 were found by the first transistor runs of the whole slice. T1 to
+T12 come from reading the first transistor cut, its benches and its waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -139,4 +140,96 @@ added S1 and S2. S3 and S4 were found by the first transistor runs of the whole 
        of edge 45 + k or 118 + k.
      - convert bench at every corner (no flag, codes within 0.81 LSB in the CI run); the Icarus controller
        bench drives ``cmp`` one edge after each decision.
-
+   * - T1
+     - A full-scale pixel held for a 1072-clock line moved XP - XN by 18 LSB at tt and 75 to
+       86 LSB at ff and 85 C, through the gate current of the thin-oxide pair and the leakage
+       of the thin-oxide auto-zero switch.
+     - blocks codes above the window
+     - Thick oxide on XP, XN, PS and PR (see S3). The auto-zero switches and their dummies
+       take complementary VDDH phases from two level shifters.
+     - The project's row ``fullscale`` (``benches/fullscale.sp``): one column with a bench
+       pixel through a whole line with a bright step of 1000.5 LSB, the code from the clock
+       edges of its two decisions, at 85 C at every corner. A schematic run at tt gave
+       0.06 LSB.
+   * - T2
+     - With AVDD 1.32 V and DVDD 1.08 V at ff and 85 C the latch's first stage fell only to
+       0.6 V, and the PMOS set devices of the second stage never set it for +-2 mV.
+     - breaks function in the specified ranges
+     - The first stage is a StrongARM latch on AVDD whose low side falls to VSS. Inverters on
+       AVDD drive NMOS set devices of the second stage, a static latch on DVDD. The latch
+       clock inverters sit on AVDD.
+     - ``benches/latch.sp`` at every corner and at both splits at ff and 85 C: every case
+       sets, and the 7 mV decision lies within 0.3 ns of the equal-supply one. Every row runs
+       at sf_cold. The crossings record (``make crossings``) repeats the latch bench at the
+       splits.
+   * - T3
+     - The convert bench read the reset level at the fall of PHAZ, while the bus still
+       recovered from Sr's kick, so d read 0.23 to 0.33 LSB low.
+     - understates codes rows
+     - The reset level is read at each channel's offset decision.
+     - ``tests/test_line_meas.py`` with a decaying kick at the release; convert at every
+       corner. A schematic run at tt gave 0.48 LSB where the old reading gave 0.22.
+   * - T4
+     - The stab bench with its injections flipped printed 268 deg, and the noise referral
+       passed its tests with the gain inverted, not squared or the latch term halved.
+     - a wrong figure could pass
+     - Known answers and a range check: a margin outside 0 to 180 deg voids the stab run, and
+       a measure that fails no longer leaves the previous loop's value behind.
+     - ``tests/test_stab_known_answer.py`` runs the stability deck on an ideal two-pole
+       preamp (40 dB, 100 kHz and 5 MHz; 29.5 dB, 200 kHz and 20 MHz) and checks both margins
+       within 1 deg, and that one reversed injection does not reproduce them.
+       ``tests/test_noise_bench.py`` refers a white spectrum with a gain of 0.4 and a latch
+       term with known values.
+   * - T5
+     - The common-mode loop was measured only in auto-zero, where it has 11 to 13 dB less
+       loop gain than in the conversion state.
+     - margin read in the easier state
+     - The stab bench measures the loop in both states (floating nodes held in the
+       conversion state) and reports the worse as ``pm_cm_deg``.
+     - stab bench at every corner.
+   * - T6
+     - The supply bench's clean reference was the first line after the operating point.
+     - a first-line effect counts as supply shift
+     - Four lines: the first is not used, the second and fourth are disturbed with opposite
+       sine phases, and the third is the clean reference.
+     - supply bench at every corner; ``tests/test_supply_post.py``. The bench costs more
+       than the plan's 5 CPU-minutes a corner, which ``signoff/pending`` lists.
+   * - T7
+     - ns_slice had no estimated wire load on the lines that cross the six columns.
+     - schematic rows read optimistic
+     - 20 fF on the latch clock, both auto-zero phases, PHRH, PHSH, RAMP and VREF. The select
+       lines run inside the drawn ns_switch6, whose extraction carries them.
+     - convert, power, supply.
+   * - T8
+     - The offset bench started the latch in an unknown state and ramped at a quarter of the
+       real slope.
+     - a sample could be lost or misread
+     - The ramp rises 1 LSB per clock from 12 LSB below the auto-zero level, the latch's
+       second stage starts with CMP high through an initial condition, and a sample that
+       does not start high, never goes low before the ramp or never trips fails.
+     - ``tests/test_offset_post.py``; offset at tt and ss_cold.
+   * - T9
+     - With AVDD 1.08 V, DVDD 1.32 V, slow NMOS and fast PMOS an equal-width second stage
+       never sets.
+     - breaks function in the specified ranges
+     - sf_cold is a locked corner, and the set devices are 16.5 times as strong as the PMOS
+       they overturn there (latch bench, ``set_ratio``).
+     - every row at sf_cold.
+   * - T10
+     - The model's frame bench with its own offset runs and a fault aimed at it would pass
+       120 minutes on two cores.
+     - blocks CI on 2 cores
+     - A short order bench takes the switch fault, and offset runs are kept short.
+     - Open: belongs to the model, which is not built yet.
+   * - T11
+     - The thick-oxide pair's shot noise at 4 MHz of bandwidth gives about 300 uV at 85 C.
+     - risks noise
+     - The ramp-to-output bandwidth is set by the preamp's own output capacitance, with
+       neutralising devices that cancel the pair's gate-drain feedback onto XP and XN.
+     - stab bench prints ``bw_hz`` at every corner (2.13 to 2.79 MHz in the schematic runs
+       at the five corners); noise bench at every corner.
+   * - T12
+     - Without CX, XN holds about half of XP's capacitance once PR floats.
+     - risks codes rows
+     - CX from XN to VREF, equal to CR', stays in ns_sample and in the drawn column.
+     - convert and full-scale benches.
