@@ -66,6 +66,7 @@ pending:
 test: all pytest signoff times pending
 
 # Records outside CI: each block's shortest bench at the crossings, and convert with mismatch
+SWEEP_JOBS    ?= 2
 SHORT_BENCHES := lvlsh,latch,stab,settle
 CROSSINGS     := sf_lvlsh,fs_lvlsh,ff_hot_split,ff_hot_split_reverse,ss_cold_3v0,ff_wcs,ss_bcs
 
@@ -74,11 +75,11 @@ crossings: all
 	  --title "Crossings of the specification's ranges" \
 	  --intro "Each block's shortest bench at the crossings that no locked corner holds, once, schematic or extracted as signoff/notch_stripe.toml lists each block. A failed run or a missed row stays in this record." \
 	  --output doc/crossings.rst \
-	  --run "$(SHORT_BENCHES):$(CROSSINGS)" \
-	  --run "fullscale:ff_hot_split,ff_hot_split_reverse"
+	  --run "$(SHORT_BENCHES):$(CROSSINGS):-j $(SWEEP_JOBS)" \
+	  --run "fullscale:ff_hot_split,ff_hot_split_reverse:-j $(SWEEP_JOBS)"
 
 mismatch: all
-	$(PYTHON) scripts/mismatch_record.py
+	$(PYTHON) scripts/mismatch_record.py $(SWEEP_JOBS)
 
 clean:
 	rm -rf build

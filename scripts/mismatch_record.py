@@ -45,7 +45,8 @@ def rows(samples):
 
 
 def main():
-    command = ["signoff", "sim", CONFIG, "convert", "--corner", "tt", "--out", OUT]
+    jobs = sys.argv[1] if len(sys.argv) > 1 else "1"
+    command = ["signoff", "sim", CONFIG, "convert", "--corner", "tt", "--out", OUT, "-j", jobs]
     print("mismatch_record: running " + " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
