@@ -110,7 +110,8 @@ def line_errors(wave, codes):
         channel = channel_of_column(column, state)
         cmp = wave[f"cmp{channel}"]
         level = 0.5 * float(np.max(cmp))
-        t_offset = crossing(time, cmp, level, rising=True, start=t_release)
+        # skip the decision of edge 44, still in auto-zero, which can toggle CMP at the release
+        t_offset = crossing(time, cmp, level, rising=True, start=t_release + TCLK - 2e-9)
         if t_offset is None or t_offset > t_transfer:
             raise MeasurementError(f"channel {channel} never decides in the offset conversion")
         t_decision = crossing(time, cmp, level, rising=True, start=t_signal)

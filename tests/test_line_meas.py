@@ -192,3 +192,18 @@ def test_line_errors_without_offset_decision_fails():
     wave["cmp3"] = np.where(time < t_release + line_meas.RELEASE_TO_SIGNAL, 0.0, wave["cmp3"])
     with pytest.raises(MeasurementError):
         line_meas.line_errors(wave, {c: (20, 0, 0, 0) for c in range(6)})
+
+
+def test_line_errors_skip_the_auto_zero_decision_at_the_release():
+    # CMP toggles high just after PHAZ falls (the decision of edge 44) and low a clock later
+    steps = [30.5] * 6
+    wave, _ = synthetic_line(steps, state=0, trip_extra_lsb=0.0)
+    time = wave["time"]
+    t_release = line_meas.release_time(wave)
+    spike = (time > t_release + 6e-9) & (time < t_release + 44e-9)
+    for channel in range(6):
+        wave[f"cmp{channel}"] = np.where(spike, 1.2, wave[f"cmp{channel}"])
+        wave[f"col{channel}"] = wave[f"col{channel}"] - np.where(spike, 1.0 * LSB, 0.0)
+    rows = line_meas.line_errors(wave, {c: (30, 0, 0, 0) for c in range(6)})
+    for row in rows:
+        assert row["t_offset"] == pytest.approx(t_release + 10 * TCLK, abs=1e-9)
