@@ -4,7 +4,7 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ns_dcs3 ns_sample ns_preamp ns_latch ns_bias ns_lvlsh
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-DRAWN    := ns_switch6
+DRAWN    := ns_switch6 ns_column
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CTRL_SRC := rtl/ns_ctrl.sv rtl/ns_ctrl_cosim.sv
 CONFIGS  := $(wildcard signoff/*.toml)
@@ -28,6 +28,10 @@ build/cells/%.spice: cells/%.sch
 
 # Schematic of a drawn level: its leaves' netlists and its own SPICE
 build/cells/ns_switch6.spice: build/cells/ns_dcs3.spice spice/ns_switch6.sp
+	cat $^ > $@
+
+build/cells/ns_column.spice: build/cells/ns_sample.spice build/cells/ns_preamp.spice \
+  build/cells/ns_latch.spice spice/ns_column.sp
 	cat $^ > $@
 
 # Draw a block from its Magic script
