@@ -136,8 +136,8 @@ proc riser {net x chans} {
         cut via2 $x $line($chan,$net)
         reach $chan $net $x
     }
-    rect metal3 [expr {$x - 0.13}] [expr {[tcl::mathfunc::min {*}$ys] - 0.17}] \
-        [expr {$x + 0.13}] [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
+    rect metal3 [expr {$x - 0.11}] [expr {[tcl::mathfunc::min {*}$ys] - 0.17}] \
+        [expr {$x + 0.11}] [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
 }
 
 # Draw every line: globals across the block, the rest between their taps
@@ -150,7 +150,7 @@ proc draw_lines {globals} {
             rect metal2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
         } elseif {[info exists span($key)]} {
             lassign $span($key) lo hi
-            rect metal2 [expr {$lo - 0.2}] [expr {$y - 0.15}] [expr {$hi + 0.2}] [expr {$y + 0.15}]
+            rect metal2 [expr {$lo - 0.2}] [expr {$y - 0.11}] [expr {$hi + 0.2}] [expr {$y + 0.11}]
         }
     }
 }
@@ -344,6 +344,8 @@ up M5 sense VBP
 set load_bottom [expr {min($dev(M4,bottom), $dev(M5,bottom))}]
 
 # Latch input stage
+# The first stage runs on about 1 uA, so the regenerating nodes A1, A2, X1 and X2 are kept
+# within the middle of the column on short lines.
 set y [channel load [expr {$load_bottom - 0.3}] {AVDD OUTN OUTP VBL A1 A2}]
 foreach name {M4 M5} net {OUTN OUTP} {
     foreach k {0 1 2 3} {
@@ -353,70 +355,70 @@ foreach name {M4 M5} net {OUTN OUTP} {
 riser OUTN 4.4 {input pair tail load}
 riser OUTP 15.6 {input pair tail load}
 set row_top [expr {$y - 0.3}]
+device MX2 sg13_lv_nmos 0.25 0.13 1 5.3 $row_top
+device MI1 sg13_lv_nmos 0.5 0.5 1 6.6 $row_top
+device LN1 sg13_lv_nmos 0.3 0.13 1 7.85 $row_top
 device MT sg13_lv_nmos 1.0 1.0 2 10.0 $row_top
-device MI1 sg13_lv_nmos 0.5 0.5 1 7.5 $row_top
-device MI2 sg13_lv_nmos 0.5 0.5 1 12.5 $row_top
-device MX1 sg13_lv_nmos 0.25 0.13 1 6.0 $row_top
-device MX2 sg13_lv_nmos 0.25 0.13 1 14.0 $row_top
-device LN1 sg13_lv_nmos 0.3 0.13 1 4.5 $row_top
-device LN2 sg13_lv_nmos 0.3 0.13 1 15.5 $row_top
-up MT load VBL
+device LN2 sg13_lv_nmos 0.3 0.13 1 12.15 $row_top
+device MI2 sg13_lv_nmos 0.5 0.5 1 13.4 $row_top
+device MX1 sg13_lv_nmos 0.25 0.13 1 14.7 $row_top
+up MX2 load OUTN
 up MI1 load OUTP
+up LN1 load A2
+up MT load VBL
+up LN2 load A1
 up MI2 load OUTN
 up MX1 load OUTP
-up MX2 load OUTN
-up LN1 load A2
-up LN2 load A1
 
 # Reset and regeneration devices on AVDD
 set row1_bottom 0
-foreach name {MT MI1 MI2 MX1 MX2 LN1 LN2} {
+foreach name {MX2 MI1 LN1 MT LN2 MI2 MX1} {
     set row1_bottom [expr {min($row1_bottom, $dev($name,bottom))}]
 }
 set y [channel stage1 [expr {$row1_bottom - 0.3}] {TL VSS X1 X2 A1 A2 CLK}]
+down MX2 0 stage1 X1
+down MX2 1 stage1 X1
+down MI1 0 stage1 X1
+down MI1 1 stage1 TL
+down LN1 0 stage1 A1
+down LN1 1 stage1 X1
 down MT 0 stage1 TL
 down MT 1 stage1 VSS
 down MT 2 stage1 TL
-down MI1 0 stage1 X1
-down MI1 1 stage1 TL
+down LN2 0 stage1 X2
+down LN2 1 stage1 A2
 down MI2 0 stage1 TL
 down MI2 1 stage1 X2
 down MX1 0 stage1 X2
 down MX1 1 stage1 X2
-down MX2 0 stage1 X1
-down MX2 1 stage1 X1
-down LN1 0 stage1 A1
-down LN1 1 stage1 X1
-down LN2 0 stage1 X2
-down LN2 1 stage1 A2
 set reset_top [expr {$y - 0.6}]
-device MDP1 sg13_lv_pmos 0.15 0.13 1 2.0 $reset_top
-device MR3 sg13_lv_pmos 0.15 0.13 1 3.5 $reset_top
-device MR1 sg13_lv_pmos 0.15 0.13 1 5.0 $reset_top
-device MC1 sg13_lv_pmos 0.3 0.13 1 6.5 $reset_top
-device MC2 sg13_lv_pmos 0.3 0.13 1 13.5 $reset_top
-device MR2 sg13_lv_pmos 0.15 0.13 1 15.0 $reset_top
-device MR4 sg13_lv_pmos 0.15 0.13 1 16.5 $reset_top
-device MDP2 sg13_lv_pmos 0.15 0.13 1 18.0 $reset_top
-up MDP1 stage1 A1
+device MR3 sg13_lv_pmos 0.15 0.13 1 5.8 $reset_top
+device MDP1 sg13_lv_pmos 0.15 0.13 1 7.0 $reset_top
+device MR1 sg13_lv_pmos 0.15 0.13 1 8.2 $reset_top
+device MC1 sg13_lv_pmos 0.3 0.13 1 9.4 $reset_top
+device MC2 sg13_lv_pmos 0.3 0.13 1 10.6 $reset_top
+device MR2 sg13_lv_pmos 0.15 0.13 1 11.8 $reset_top
+device MDP2 sg13_lv_pmos 0.15 0.13 1 13.0 $reset_top
+device MR4 sg13_lv_pmos 0.15 0.13 1 14.2 $reset_top
 up MR3 stage1 CLK
+up MDP1 stage1 A1
 up MR1 stage1 CLK
 up MC1 stage1 A2
 up MC2 stage1 A1
 up MR2 stage1 CLK
-up MR4 stage1 CLK
 up MDP2 stage1 A2
+up MR4 stage1 CLK
 set reset_bottom 0
-foreach name {MDP1 MR3 MR1 MC1 MC2 MR2 MR4 MDP2} {
+foreach name {MR3 MDP1 MR1 MC1 MC2 MR2 MDP2 MR4} {
     set reset_bottom [expr {min($reset_bottom, $dev($name,bottom))}]
 }
 
 # Set stage on DVDD, its inverters on AVDD
 set y [channel reset [expr {$reset_bottom - 0.6}] {X1 X2 AVDD A1 A2 D1 D2 B1 B2}]
-down MDP1 0 reset D1
-down MDP1 1 reset AVDD
 down MR3 0 reset X1
 down MR3 1 reset AVDD
+down MDP1 0 reset D1
+down MDP1 1 reset AVDD
 down MR1 0 reset A1
 down MR1 1 reset AVDD
 down MC1 0 reset A1
@@ -425,57 +427,57 @@ down MC2 0 reset AVDD
 down MC2 1 reset A2
 down MR2 0 reset AVDD
 down MR2 1 reset A2
-down MR4 0 reset AVDD
-down MR4 1 reset X2
 down MDP2 0 reset AVDD
 down MDP2 1 reset D2
-riser A1 16.8 {load stage1 reset}
-riser A2 3.2 {load stage1 reset}
-riser X1 8.0 {stage1 reset}
-riser X2 12.0 {stage1 reset}
+down MR4 0 reset AVDD
+down MR4 1 reset X2
+riser A1 9.6 {load stage1 reset}
+riser A2 10.4 {load stage1 reset}
+riser X1 5.0 {stage1 reset}
+riser X2 15.0 {stage1 reset}
 riser AVDD 0.4 {load reset}
 set row_top [expr {$y - 0.3}]
-device MDN1 sg13_lv_nmos 0.3 0.13 1 2.6 $row_top
-device MS1L sg13_lv_nmos 1.0 0.13 1 4.0 $row_top
-device MK1 sg13_lv_nmos 0.15 0.5 1 6.5 $row_top
+device MK1 sg13_lv_nmos 0.15 0.5 1 5.2 $row_top
+device MS1L sg13_lv_nmos 1.0 0.13 1 6.7 $row_top
+device MDN1 sg13_lv_nmos 0.3 0.13 1 8.0 $row_top
 device MON sg13_lv_nmos 0.15 0.13 1 10.0 $row_top
-device MK2 sg13_lv_nmos 0.15 0.5 1 13.5 $row_top
-device MS2L sg13_lv_nmos 1.0 0.13 1 16.0 $row_top
-device MDN2 sg13_lv_nmos 0.3 0.13 1 17.4 $row_top
-up MDN1 reset A1
-up MS1L reset D1
+device MDN2 sg13_lv_nmos 0.3 0.13 1 12.0 $row_top
+device MS2L sg13_lv_nmos 1.0 0.13 1 13.3 $row_top
+device MK2 sg13_lv_nmos 0.15 0.5 1 14.8 $row_top
 up MK1 reset B2
+up MS1L reset D1
+up MDN1 reset A1
 up MON reset B2
-up MK2 reset B1
-up MS2L reset D2
 up MDN2 reset A2
+up MS2L reset D2
+up MK2 reset B1
 set row3_bottom 0
-foreach name {MDN1 MS1L MK1 MON MK2 MS2L MDN2} {
+foreach name {MK1 MS1L MDN1 MON MDN2 MS2L MK2} {
     set row3_bottom [expr {min($row3_bottom, $dev($name,bottom))}]
 }
 
 # Output stage on DVDD
 set y [channel set [expr {$row3_bottom - 0.3}] {D1 D2 VSS CMP B1 B2}]
-down MDN1 0 set D1
-down MDN1 1 set VSS
-down MS1L 0 set B2
-down MS1L 1 set VSS
 down MK1 0 set B1
 down MK1 1 set VSS
+down MS1L 0 set B2
+down MS1L 1 set VSS
+down MDN1 0 set D1
+down MDN1 1 set VSS
 down MON 0 set CMP
 down MON 1 set VSS
-down MK2 0 set VSS
-down MK2 1 set B2
-down MS2L 0 set VSS
-down MS2L 1 set B1
 down MDN2 0 set VSS
 down MDN2 1 set D2
-riser D1 1.2 {reset set}
-riser D2 18.8 {reset set}
+down MS2L 0 set VSS
+down MS2L 1 set B1
+down MK2 0 set VSS
+down MK2 1 set B2
+riser D1 7.3 {reset set}
+riser D2 12.7 {reset set}
 set out_top [expr {$y - 0.6}]
-device MP1 sg13_lv_pmos 0.15 0.5 1 6.5 $out_top
+device MP1 sg13_lv_pmos 0.15 0.5 1 6.4 $out_top
 device MOP sg13_lv_pmos 0.3 0.13 1 10.0 $out_top
-device MP2 sg13_lv_pmos 0.15 0.5 1 13.5 $out_top
+device MP2 sg13_lv_pmos 0.15 0.5 1 13.6 $out_top
 up MP1 set B2
 up MOP set B2
 up MP2 set B1
@@ -487,8 +489,8 @@ down MOP 0 out CMP
 down MOP 1 out DVDD
 down MP2 0 out DVDD
 down MP2 1 out B2
-riser B1 12.7 {reset set out}
-riser B2 7.3 {reset set out}
+riser B1 14.0 {reset set out}
+riser B2 6.0 {reset set out}
 set bottom [expr {$y - 0.5}]
 
 # Take CMP to the bottom edge
@@ -497,7 +499,7 @@ rect metal3 10.57 $bottom 10.83 $line(out,CMP)
 pin CMP metal3 10.57 $bottom 10.83 [expr {$bottom + 0.3}]
 
 # Wells of the PMOS rows, each with its tie on the left joined to its supply line
-foreach {first last supply chan} [list M4 M5 AVDD load MDP1 MDP2 AVDD reset MP1 MP2 DVDD out] {
+foreach {first last supply chan} [list M4 M5 AVDD load MR3 MR4 AVDD reset MP1 MP2 DVDD out] {
     set well_top [expr {max($dev($first,top), $dev($last,top)) + 0.3}]
     set well_bottom [expr {min($dev($first,bottom), $dev($last,bottom)) - 0.3}]
     set well_right [expr {$dev($last,x) + 0.9}]

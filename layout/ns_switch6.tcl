@@ -1,7 +1,7 @@
 # ns_switch6 layout
 
 set out build/layout/ns_switch6.gds
-set pitch 10.0
+set pitch 20.0
 set row 2.0
 set track_pitch 0.6
 set columns 6
