@@ -116,6 +116,7 @@ let found = (t_rise lt tpeak) * (t_fall lt tend)
 let trip_lsb = (trip - vref) / lsb
 echo "trip_lsb = $&trip_lsb"
 echo "search_found = $&found"
+set search_found = $&found
 
 * step from 2 LSB below the trip to 1 LSB above it, clock stopped, then one deciding edge
 let v_below = trip - 2 * lsb
@@ -133,7 +134,7 @@ let before = (time gt t_edge - 2e-9) * (time lt t_edge)
 let low_before = vecmax(before * (v(cmp) gt vdd_level / 2)) lt 0.5
 let decided = (time gt t_edge) * (v(cmp) gt vdd_level / 2)
 let t_cmp = vecmin(time + 1 - decided)
-let ok = found * low_before * (t_cmp lt tstop)
+let ok = $search_found * low_before * (t_cmp lt tstop)
 let delay_ns = ok * (t_cmp - t_edge) * 1e9 + (1 - ok) * 1e6
 echo "low_before = $&low_before"
 echo "delay_ns = $&delay_ns"
