@@ -40,8 +40,9 @@ layout`` runs it in batch mode and writes ``build/layout/ns_switch6.gds``. The t
 cells interleave, so column k holds the five switches of bus k, which belong to the
 even cell for even k and to the odd cell otherwise.
 
-The block is 60 um wide and 14 um high, at a column pitch of 10 um (``pitch`` in the
-script, which you change to match the drawn column). From the top, each column has
+The block is 120 um wide and 14 um high, at the column pitch of 20 um (``pitch`` in the
+script), which is the width of the drawn ns_column, so the six channels line up with six
+columns placed below the block. From the top, each column has
 its three input switches in rows on SELH1, SELH2 and SELH3, then six Metal2 tracks for
 n0 to n2 of both cells with a substrate tie strip under them, then the output switches
 on SELH4 and SELH5. Every gate sits under its select line, which runs on Metal2
@@ -51,8 +52,8 @@ column, and each switch reaches its track through a Metal3 riser.
 ==========  ======  =================================================
 Port        Layer   Position
 ==========  ======  =================================================
-COLk        Metal1  top edge, x = 10 k + 0.85 um
-CHk         Metal1  bottom edge, x = 10 k + 0.85 um
+COLk        Metal1  top edge, x = 20 k + 0.85 um
+CHk         Metal1  bottom edge, x = 20 k + 0.85 um
 SELH1..3    Metal2  left edge, centred at y = 13.16, 11.16, 9.16 um
 SELH4, 5    Metal2  left edge, centred at y = 3.76, 1.76 um
 VSS         Metal1  tie strip at y = 5.9 um, across the block
@@ -98,8 +99,10 @@ tt                        13.20       extracted
 ff_cold                   9.75        extracted
 =======================  ==========  ==============================
 
-Magic extracts capacitance only, so all 36 paths measure alike and the layout adds
-100 fF of wiring in all (``ns_switch6.wiring_fF``).
+Magic extracts capacitance only, so all 36 paths measure alike and the pitch does not move
+them: ``signoff run signoff/ns_switch6.toml`` gave the same figures at the 10 um and the
+20 um pitch. The layout adds 158 fF of wiring in all at 20 um (``ns_switch6.wiring_fF``,
+100 fF at 10 um), most of it on the select lines, which now cross 120 um.
 
 Level shifter
 -------------
@@ -170,4 +173,4 @@ With ns_switch6 extracted from its layout and the other cells as schematics,
 ``settle.t_us`` = 0.871 us (``t_rise_us`` 0.275 us), against 0.873 us with the
 schematic and its estimated wire loads. The bench still puts its own 15 fF on
 each select line, which the extracted block now partly repeats (7 to 12 fF of wiring
-on each select line inside the block).
+on each select line inside the block at the 10 um pitch, which the 20 um pitch lengthens).
