@@ -79,7 +79,8 @@ make test    # Python tests, then signoff run on each configuration in signoff/,
 
 `make` alone builds the netlists of the leaf cells from their xschem schematics, the layout of
 each drawn block from its Magic script (`make layout`), and the Icarus image of the controller.
-A drawn block has its own configuration (`signoff/ns_switch6.toml`), which `make test` runs too.
+A drawn block has its own configuration (`signoff/ns_switch6.toml`, `signoff/ns_column.toml`),
+which `make test` runs too.
 
 ## Layout of the sources
 
@@ -87,7 +88,7 @@ A drawn block has its own configuration (`signoff/ns_switch6.toml`), which `make
 |---|---|
 | cells/ | leaf cells as xschem schematics: ns_dcs3, ns_sample, ns_preamp, ns_latch, ns_bias, ns_lvlsh |
 | spice/ | levels above the leaves: ns_switch6, ns_column, ns_slice, and the controller's bench wrapper ns_ctrl_io |
-| layout/ | Magic scripts of the drawn blocks: ns_switch6 |
+| layout/ | Magic scripts of the drawn blocks: ns_switch6, ns_column |
 | rtl/ | ns_ctrl (SystemVerilog) and its d_cosim wrapper |
 | benches/ | ngspice decks, one per sign-off bench |
 | scripts/ | measurements and post-processing in Python |
