@@ -12,10 +12,10 @@
 .param tlow={t0+9*tclk+tclk/2}
 
 * set the levels
-* One LSB is 0.5 V / 1024 at the input. The search ramp crosses vref +- span at 0.1 LSB per clock,
+* One LSB is 0.5 V / 1024 at the input. The search ramp crosses vref +- span at 0.2 LSB per clock,
 * up and then down, so the mean of the two crossings cancels the preamp's lag.
-.param vref=0.6 vg=2.3 lsb={0.5/1024} span={6*lsb}
-.param tup={t0+18*tclk} tpeak={tup+120*tclk} tend={tpeak+120*tclk}
+.param vref=0.6 vg=2.3 lsb={0.5/1024} span={5*lsb}
+.param tup={t0+18*tclk} tpeak={tup+50*tclk} tend={tpeak+50*tclk}
 
 * set the step run
 * The clock stops low after edge 20 while RAMP steps from 2 LSB below the trip to 1 LSB above
@@ -117,6 +117,7 @@ let trip_lsb = (trip - vref) / lsb
 echo "trip_lsb = $&trip_lsb"
 echo "search_found = $&found"
 set search_found = $&found
+rusage time
 
 * step from 2 LSB below the trip to 1 LSB above it, clock stopped, then one deciding edge
 let v_below = trip - 2 * lsb

@@ -1,11 +1,13 @@
 Level shifter on its heaviest loads
 .include sg13g2_stdcell.spice
 .include spice/ns_switch6.sp
+.include spice/ns_column.sp
 
-.param vdd=1.2 vddh=3.3
+.param vdd=1.2 vddh=3.3 avdd=1.2
 
-* supplies; the shifters alone draw from VDDH
+* supplies; the shifters alone draw from VDDH, the columns from AVDD
 vdvdd DVDD 0 {vdd}
+vavdd AVDD 0 {avdd}
 vvddh VDDH 0 {vddh}
 vvss VSS 0 0
 vtie TIEH 0 {vddh}
@@ -20,7 +22,6 @@ xshift_phs IN PHSH DVDD VDDH VSS ns_lvlsh
 xwire_phs PHSH VSS cparasitic c=15f
 vlevel LEVEL 0 1.6
 vref REFS 0 0.6
-vaz AZ 0 0.65
 rref REFS REF 1k
 rch0 LEVEL CH0 1k
 rch1 LEVEL CH1 1k
@@ -28,24 +29,13 @@ rch2 LEVEL CH2 1k
 rch3 LEVEL CH3 1k
 rch4 LEVEL CH4 1k
 rch5 LEVEL CH5 1k
-xsample0 CH0 PHSH TIEH REF REF XP0 XN0 VSS ns_sample
-xsample1 CH1 PHSH TIEH REF REF XP1 XN1 VSS ns_sample
-xsample2 CH2 PHSH TIEH REF REF XP2 XN2 VSS ns_sample
-xsample3 CH3 PHSH TIEH REF REF XP3 XN3 VSS ns_sample
-xsample4 CH4 PHSH TIEH REF REF XP4 XN4 VSS ns_sample
-xsample5 CH5 PHSH TIEH REF REF XP5 XN5 VSS ns_sample
-rxp0 XP0 AZ 1g
-rxn0 XN0 AZ 1g
-rxp1 XP1 AZ 1g
-rxn1 XN1 AZ 1g
-rxp2 XP2 AZ 1g
-rxn2 XN2 AZ 1g
-rxp3 XP3 AZ 1g
-rxn3 XN3 AZ 1g
-rxp4 XP4 AZ 1g
-rxn4 XN4 AZ 1g
-rxp5 XP5 AZ 1g
-rxn5 XN5 AZ 1g
+* Each column holds its auto-zero closed with no bias, so XP and XN sit at AVDD.
+xcolumn0 CH0 REF REF PHSH TIEH TIEH VSS VSS CMP0 VSS VSS VSS AVDD AVDD VSS ns_column
+xcolumn1 CH1 REF REF PHSH TIEH TIEH VSS VSS CMP1 VSS VSS VSS AVDD AVDD VSS ns_column
+xcolumn2 CH2 REF REF PHSH TIEH TIEH VSS VSS CMP2 VSS VSS VSS AVDD AVDD VSS ns_column
+xcolumn3 CH3 REF REF PHSH TIEH TIEH VSS VSS CMP3 VSS VSS VSS AVDD AVDD VSS ns_column
+xcolumn4 CH4 REF REF PHSH TIEH TIEH VSS VSS CMP4 VSS VSS VSS AVDD AVDD VSS ns_column
+xcolumn5 CH5 REF REF PHSH TIEH TIEH VSS VSS CMP5 VSS VSS VSS AVDD AVDD VSS ns_column
 
 * shifter under test on SELH1: six matrix switches, buses and channels at 1.6 V
 xshift_sel IN SELH1 DVDD VDDH VSS ns_lvlsh
