@@ -346,84 +346,3 @@ C {lab_pin.sym} -20 1260 0 0 {name=l98 lab=B2}
 C {lab_pin.sym} 20 1290 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 20 1260 0 1 {name=l100 lab=VSS}
 T {output to a kit logic input} 60 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1260 0 0 {name=CWA1
-model=cparasitic
-C=1f
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1230 0 0 {name=l101 lab=A1}
-C {lab_pin.sym} 420 1290 0 0 {name=l102 lab=VSS}
-T {stage 1 node} 480 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1260 0 0 {name=CWA2
-model=cparasitic
-C=1.02f
-spiceprefix=X
-}
-C {lab_pin.sym} 840 1230 0 0 {name=l103 lab=A2}
-C {lab_pin.sym} 840 1290 0 0 {name=l104 lab=VSS}
-T {stage 1 node, 2 % above CWA1, so that a balanced
-decision in a run without mismatch resolves} 900 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1260 0 0 {name=CWX1
-model=cparasitic
-C=0.5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 1230 0 0 {name=l105 lab=X1}
-C {lab_pin.sym} 1260 1290 0 0 {name=l106 lab=VSS}
-T {stage 1 node} 1320 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1520 0 0 {name=CWX2
-model=cparasitic
-C=0.5f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 1490 0 0 {name=l107 lab=X2}
-C {lab_pin.sym} 0 1550 0 0 {name=l108 lab=VSS}
-T {stage 1 node} 60 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1520 0 0 {name=CWTL
-model=cparasitic
-C=0.5f
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1490 0 0 {name=l109 lab=TL}
-C {lab_pin.sym} 420 1550 0 0 {name=l110 lab=VSS}
-T {tail node} 480 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1520 0 0 {name=CWD1
-model=cparasitic
-C=0.5f
-spiceprefix=X
-}
-C {lab_pin.sym} 840 1490 0 0 {name=l111 lab=D1}
-C {lab_pin.sym} 840 1550 0 0 {name=l112 lab=VSS}
-T {set gate wire} 900 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1520 0 0 {name=CWD2
-model=cparasitic
-C=0.5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 1490 0 0 {name=l113 lab=D2}
-C {lab_pin.sym} 1260 1550 0 0 {name=l114 lab=VSS}
-T {set gate wire} 1320 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1780 0 0 {name=CWB1
-model=cparasitic
-C=0.5f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 1750 0 0 {name=l115 lab=B1}
-C {lab_pin.sym} 0 1810 0 0 {name=l116 lab=VSS}
-T {stage 2 node} 60 1820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1780 0 0 {name=CWB2
-model=cparasitic
-C=0.5f
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1750 0 0 {name=l117 lab=B2}
-C {lab_pin.sym} 420 1810 0 0 {name=l118 lab=VSS}
-T {stage 2 node} 480 1820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1780 0 0 {name=CWCMP
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 840 1750 0 0 {name=l119 lab=CMP}
-C {lab_pin.sym} 840 1810 0 0 {name=l120 lab=VSS}
-T {output wire} 900 1820 0 0 0.2 0.2 {}
