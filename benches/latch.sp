@@ -1,5 +1,6 @@
 * Latch decision delay and supply current
 .include sg13g2_stdcell.spice
+.include build/cells/ns_latch.spice
 
 * set the timing
 * Rising clock edge k comes at t0 + k tclk. The input steps at falling edges, in the middle of
@@ -56,6 +57,20 @@ xwn outn 0 cparasitic c=5f
 * place the latch, its output on a kit input
 xlatch outp outn clki cmp vbl avddl dvddl 0 ns_latch
 xload cmpb cmp dvdd 0 sg13g2_buf_1
+
+* load the latch's nodes with the wiring of the drawn column
+* The latch schematic has no wire loads since ns_column is drawn. The values are the totals that
+* signoff extract gives for the latch's nets in ns_column, each taken to ground.
+xwa1 xlatch.a1 0 cparasitic c=7.4f
+xwa2 xlatch.a2 0 cparasitic c=7.3f
+xwx1 xlatch.x1 0 cparasitic c=2.9f
+xwx2 xlatch.x2 0 cparasitic c=3.0f
+xwtl xlatch.tl 0 cparasitic c=2.7f
+xwd1 xlatch.d1 0 cparasitic c=2.5f
+xwd2 xlatch.d2 0 cparasitic c=2.6f
+xwb1 xlatch.b1 0 cparasitic c=6.5f
+xwb2 xlatch.b2 0 cparasitic c=7.4f
+xwcmp cmp 0 cparasitic c=2.7f
 
 * start the second stage off its balance point
 * Without it the operating point can sit on the balance of the second stage's cross-coupled pair,
