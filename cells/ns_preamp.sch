@@ -227,22 +227,6 @@ C {lab_pin.sym} 820 480 0 0 {name=l58 lab=XN}
 C {lab_pin.sym} 860 510 0 1 {name=l59 lab=OUTN}
 C {lab_pin.sym} 860 480 0 1 {name=l60 lab=VSS}
 T {matched to MN1} 900 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 480 0 0 {name=CWOP
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 450 0 0 {name=l61 lab=OUTP}
-C {lab_pin.sym} 1260 510 0 0 {name=l62 lab=VSS}
-T {output wire to the latch} 1320 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 740 0 0 {name=CWON
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 710 0 0 {name=l63 lab=OUTN}
-C {lab_pin.sym} 0 770 0 0 {name=l64 lab=VSS}
-T {output wire to the latch} 60 780 0 0 0.2 0.2 {}
 T {No load capacitor: the devices give each output about 75 fF, which sets 2.1 to 2.8 MHz
 from the ramp to the outputs over the corners. A MIM capacitor would add the
 capacitor corner (10 %) to the temperature spread of the output conductance.} -400 1060 0 0 0.3 0.3 {}

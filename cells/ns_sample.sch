@@ -96,38 +96,6 @@ spiceprefix=X
 C {lab_pin.sym} 840 -70 0 0 {name=l19 lab=XN}
 C {lab_pin.sym} 840 -10 0 0 {name=l20 lab=VREF}
 T {CR' copies CR on XN} 900 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 -40 0 0 {name=CWPS
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 -70 0 0 {name=l21 lab=PS}
-C {lab_pin.sym} 1260 -10 0 0 {name=l22 lab=VSS}
-T {plate wire} 1320 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 220 0 0 {name=CWPR
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 190 0 0 {name=l23 lab=PR}
-C {lab_pin.sym} 0 250 0 0 {name=l24 lab=VSS}
-T {plate wire} 60 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 220 0 0 {name=CWXP
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 420 190 0 0 {name=l25 lab=XP}
-C {lab_pin.sym} 420 250 0 0 {name=l26 lab=VSS}
-T {gate wire} 480 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 220 0 0 {name=CWXN
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 840 190 0 0 {name=l27 lab=XN}
-C {lab_pin.sym} 840 250 0 0 {name=l28 lab=VSS}
-T {gate wire} 900 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 220 0 0 {name=CX
 model=cap_cmim
 w=11.5u
