@@ -140,8 +140,15 @@ let edge_rise = 3.5u + 0.5n
 * settle time of each channel and direction
 let worst_fall = 0
 let worst_rise = 0
+* Name each plate once in full, so that the probe follows the column into its extracted netlist.
+let plate0 = v(xcolumn0.xs.ps)
+let plate1 = v(xcolumn1.xs.ps)
+let plate2 = v(xcolumn2.xs.ps)
+let plate3 = v(xcolumn3.xs.ps)
+let plate4 = v(xcolumn4.xs.ps)
+let plate5 = v(xcolumn5.xs.ps)
 foreach channel 0 1 2 3 4 5
-  let plate = v(xcolumn{$channel}.xs.ps)
+  let plate = plate{$channel}
   meas tran final_low find plate at=3.499u
   meas tran final_high find plate at=4.999u
   let miss_low = abs(plate - final_low)

@@ -43,6 +43,9 @@ SWITCHES = {
     "signal switch": "n.xcol.xs.xmss.nsg13_hv_nmos",
 }
 
+# inner nodes of the column as the schematic names them
+NODES = {"pr": "xcol.xs.pr", "a1": "xcol.xl.a1", "a2": "xcol.xl.a2", "b2": "xcol.xl.b2"}
+
 GROUPS = [
     ("preamp", "xcol.xp."),
     ("sampling network", "xcol.xs."),
@@ -277,6 +280,30 @@ def matrix_switches(cells):
     return names
 
 
+def column_names(cells):
+    """Point the switch, node and group names at the column that signoff hands over.
+
+    An extracted ns_column is flat: its devices are numbered and its inner nets joined with an
+    underscore (xs_pr for xs/pr), so the signal switch is found by its connections.
+    """
+    with open(cells, encoding="utf-8") as handle:
+        subcircuits = read_subcircuits(handle.read())
+    if "ns_column" not in subcircuits:
+        raise BenchError(f"{cells} holds no ns_column")
+    ports, body = subcircuits["ns_column"]
+    path = find_switch(subcircuits, "ns_column", {port: port for port in ports}, "PHSH", "CH")
+    if path is None:
+        raise BenchError("ns_column has no switch from CH gated by PHSH")
+    SWITCHES["signal switch"] = f"n.xcol{path}.nsg13_hv_nmos"
+    if any(tokens[-1].lower() == "ns_sample" for tokens in body):
+        return "schematic"
+    for key, node in NODES.items():
+        cell, net = node.rsplit(".", 1)
+        NODES[key] = f"{cell}_{net}"
+    GROUPS[:3] = [("column", "xcol.")]
+    return "extracted"
+
+
 def column_netlist(header, cells):
     return f"""\
 .include {header}
@@ -337,12 +364,12 @@ xcol ch ramp vref phsh phrh phazh phazbh clk cmp vbn vbp vbl avdd dvdd 0 ns_colu
 xload cmpb cmp dvdd 0 sg13g2_buf_1
 
 * charge into latch node A1 just after the clock edge, and its AC probe
-iq 0 xcol.xl.a1 dc 0 ac {{acq}} pulse(0 {{charge/0.1n}} 6.1n 10p 10p 0.1n 1)
+iq 0 {NODES['a1']} dc 0 ac {{acq}} pulse(0 {{charge/0.1n}} 6.1n 10p 10p 0.1n 1)
 
 * Set stage 2 to the state it holds before the trip (CMP low) ahead of the clock edge. Its
 * operating point is bistable and may even come out balanced, and either state kicks back
 * into stage 1 by about a millivolt.
-ikick 0 xcol.xl.b2 pulse(0 50u 0.5n 0.1n 0.1n 1n 1)
+ikick 0 {NODES['b2']} pulse(0 50u 0.5n 0.1n 0.1n 1n 1)
 """
 
 
@@ -354,7 +381,7 @@ def holds(inductor):
     lines = ["* floating nodes held at their auto-zero levels",
              "vhxp hxp 0 {vxp+delta}", "vhxn hxn 0 {vxn}", "vhpr hpr 0 {vpr}"]
     conductance = "5e-11" if inductor else "1e-6"
-    for node, source in (("xcol.xp", "hxp"), ("xcol.xn", "hxn"), ("xcol.xs.pr", "hpr")):
+    for node, source in (("xcol.xp", "hxp"), ("xcol.xn", "hxn"), (NODES["pr"], "hpr")):
         name = source[1:]
         if inductor:
             lines.append(f"l{name} {node} {source} 1e8")
@@ -381,7 +408,7 @@ op
 let bus = v(col0)
 let xp = v(xcol.xp)
 let xn = v(xcol.xn)
-let pr = v(xcol.xs.pr)
+let pr = v({NODES['pr']})
 echo "bus = $&bus"
 echo "xp = $&xp"
 echo "xn = $&xn"
@@ -419,7 +446,7 @@ write spectrum.raw
 alter @vin[acmag]=0
 alter @iq[acmag]=1
 ac lin 1 100meg 100meg
-let node_a1 = imag(1/v(xcol.xl.a1))/(2*pi*frequency)
+let node_a1 = imag(1/v({NODES['a1']}))/(2*pi*frequency)
 echo "node_a1 = $&node_a1"
 .endc
 .end
@@ -432,9 +459,9 @@ def latch_deck(netlist, trip, delta, charge):
 .include {netlist}
 {holds(False)}
 .control
-save v(xcol.xl.a1) v(xcol.xl.a2) v(xcol.outp) v(xcol.outn)
+save v({NODES['a1']}) v({NODES['a2']}) v(xcol.outp) v(xcol.outn)
 tran 10p 20n 0 10p
-wrdata latch.txt v(xcol.xl.a1) v(xcol.xl.a2) v(xcol.outp) v(xcol.outn)
+wrdata latch.txt v({NODES['a1']}) v({NODES['a2']}) v(xcol.outp) v(xcol.outn)
 .endc
 .end
 """
@@ -550,6 +577,7 @@ def main():
     say(f"corner {corner}, {temperature - KELVIN:g} C, bus at {BUS_LEVEL} V")
     say("bus source: ns_pixel follower and two ns_dcs3 switches instantiated, identity state")
     SWITCHES.update(matrix_switches(cells))
+    say(f"column netlist: {column_names(cells)}, signal switch {SWITCHES['signal switch']}")
 
     # write the start-up file and the shared netlist
     with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
