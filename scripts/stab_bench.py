@@ -9,6 +9,10 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 DECK = os.path.join(ROOT, "benches", "stab.sp")
 CELL = "ns_preamp"
 OPENED = "ns_preamp_open"
+COLUMN = "ns_column"
+COLUMN_OPENED = "ns_column_open"
+# inner nets of an extracted column that channel 0 of the deck reaches as ports
+COLUMN_NETS = ["XP", "XN", "OUTP", "OUTN", "XS_PR", "XP_S", "XP_T"]
 BREAK_PORTS = ["OUTP_SW", "OUTN_SW", "GATE_P", "GATE_N"]
 LOOPS = ["az", "cm_az", "cm_conv"]
 FIGURES = [f"{kind}_{loop}_{unit}" for loop in LOOPS
@@ -109,6 +113,96 @@ def open_preamp(netlist_text):
     return "\n".join(text) + "\n", moved
 
 
+def open_column(netlist_text):
+    """Copy an extracted, flat ns_column with the preamp's two feedback paths cut.
+
+    The cuts are those of open_preamp, applied to the thick-oxide devices only, so the latch's
+    input gates stay on OUTP and OUTN as they do beside the opened preamp. The inner nets that
+    the deck probes on channel 0 become ports, and the tail and load devices are found by
+    their connections for the deck's operating-point probes.
+    """
+    header, body = find_subckt(logical_lines(netlist_text), COLUMN)
+    ports = [port.upper() for port in header.split()[2:]]
+    for port in ("PHAZH", "PHAZBH", "VBN", "VBP"):
+        if port not in ports:
+            raise BenchError(f"{COLUMN} has no port {port}")
+    if any(line.split() and line.split()[0][0] in "xX" and line.split()[-1].lower() == CELL
+           for line in body):
+        raise BenchError(f"{COLUMN} holds an {CELL} instance, so it is no extracted column")
+
+    switch_ends = {("XP", "OUTN"): "OUTN_SW", ("XN", "OUTP"): "OUTP_SW"}
+    gate_ends = {"OUTP": "GATE_P", "OUTN": "GATE_N"}
+    moved = {name: 0 for name in BREAK_PORTS}
+    devices = {}
+    opened = []
+    for line in body:
+        tokens = line.split()
+        nodes = mos_nodes(tokens)
+        if nodes is None:
+            opened.append(line)
+            continue
+        drain, gate, source, _ = nodes
+        model = tokens[5].lower()
+
+        # find the tail M1 and the load M4 for the deck's probes
+        if model == "sg13_lv_nmos" and gate == "VBN":
+            devices["m1"] = tokens[0].lower()
+        if model == "sg13_lv_pmos" and gate == "VBP" and "OUTN" in (drain, source):
+            devices["m4"] = tokens[0].lower()
+
+        if model == "sg13_hv_nmos" and gate in ("PHAZH", "PHAZBH"):
+            for (inner, outer), cut in switch_ends.items():
+                if {drain, source} == {inner, outer}:
+                    position = 1 if drain == outer else 3
+                    tokens[position] = cut
+                    moved[cut] += 1
+        if model == "sg13_hv_nmos" and gate in gate_ends:
+            tokens[2] = gate_ends[gate]
+            moved[gate_ends[gate]] += 1
+        opened.append(" ".join(tokens))
+
+    for first, second, what in (("OUTN_SW", "OUTP_SW", "auto-zero switches"),
+                                ("GATE_P", "GATE_N", "thick-oxide gates on OUTP and OUTN")):
+        if not moved[first] or moved[first] != moved[second]:
+            raise BenchError(f"{COLUMN} has {moved[first]} and {moved[second]} {what}, "
+                             "so the loop cannot be cut alike on both outputs")
+    for key in ("m1", "m4"):
+        if key not in devices:
+            raise BenchError(f"{COLUMN} has no {key.upper()} to probe")
+
+    text = [f"* {COLUMN} with the preamp's auto-zero switches and output-sensing gates on own ports",
+            f".subckt {COLUMN_OPENED} {' '.join(ports + COLUMN_NETS + BREAK_PORTS)}"]
+    text += opened
+    text.append(f".ends {COLUMN_OPENED}")
+    return "\n".join(text) + "\n", moved, devices
+
+
+def column_deck(deck_text, devices):
+    """The deck with channel 0 as one opened column and every probe on its flat names."""
+    channel = ("x0 ch0 ramp vref phsh phrh phazh phazbh clki cmp0 vbn vbp vbl avdd dvdd 0 "
+               f"xp xn outp outn pr0 s0 t0 outp_sw outn_sw gate_p gate_n {COLUMN_OPENED}")
+    lines = []
+    placed = False
+    for line in deck_text.splitlines():
+        tokens = line.split()
+        if len(tokens) == 2 and tokens[0].lower() == ".include" and tokens[1].endswith("ns_column.sp"):
+            continue
+        if tokens and tokens[0].lower() in ("xs0", "xp0", "xl0"):
+            if not placed:
+                lines.append(channel)
+                placed = True
+            continue
+        lines.append(line)
+    if not placed:
+        raise BenchError("the deck has no channel 0 to replace")
+    text = "\n".join(lines) + "\n"
+    text = text.replace("xs0.pr", "pr0").replace("xp0.t", "t0").replace("xp0.s", "s0")
+    text = text.replace("@n.xp0.xm1.", f"@n.x0.{devices['m1']}.")
+    text = text.replace("@n.xp0.xm4.", f"@n.x0.{devices['m4']}.")
+    text = re.sub(r"(?i)\b(xc\d)\.xs\.pr\b", r"\1.xs_pr", text)
+    return text
+
+
 def resolve_include(name):
     for folder in (ROOT, os.path.join(os.environ.get("PDK_ROOT", ""),
                                       "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice")):
@@ -167,9 +261,18 @@ def main():
         return 1
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
-    print(f"stab: opening {CELL} at corner {corner}", flush=True)
     with open(netlist, encoding="utf-8") as handle:
-        opened_text, moved = open_preamp(handle.read())
+        netlist_text = handle.read()
+    subcircuits = {line.split()[1].lower() for line in netlist_text.splitlines()
+                   if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    devices = None
+    if CELL in subcircuits:
+        print(f"stab: opening {CELL} at corner {corner}", flush=True)
+        opened_text, moved = open_preamp(netlist_text)
+    else:
+        print(f"stab: no {CELL} listed; opening the extracted {COLUMN} at corner {corner}", flush=True)
+        opened_text, moved, devices = open_column(netlist_text)
+        print(f"stab: tail {devices['m1']}, load {devices['m4']}", flush=True)
     print("stab: terminals moved: " + ", ".join(f"{port} {count}" for port, count in moved.items()),
           flush=True)
     opened = os.path.join(folder, "stab_open.spice")
@@ -177,7 +280,10 @@ def main():
         handle.write(opened_text)
 
     with open(DECK, encoding="utf-8") as handle:
-        deck_text = compose(handle.read(), header, netlist, opened)
+        deck_text = handle.read()
+    if devices is not None:
+        deck_text = column_deck(deck_text, devices)
+    deck_text = compose(deck_text, header, netlist, opened)
     deck = os.path.join(folder, "stab.sp")
     with open(deck, "w", encoding="utf-8") as handle:
         handle.write(deck_text)

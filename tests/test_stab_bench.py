@@ -120,3 +120,41 @@ def test_includes_are_made_absolute():
     assert lines[4] == f".include {os.path.join(stab_bench.ROOT, 'spice', 'ns_column.sp')}"
     with pytest.raises(BenchError, match="cannot find"):
         stab_bench.compose("Title\n.include nowhere.sp\n", "/h", "/n", "/o")
+
+
+FLAT_COLUMN = """\
+.subckt ns_column CH RAMP VREF PHSH PHRH PHAZH PHAZBH CLK CMP VBN VBP VBL AVDD DVDD VSS
+X0 xp PHAZH outn VSS sg13_hv_nmos w=0.6u l=0.6u
+X1 outp PHAZH xn VSS sg13_hv_nmos w=0.6u l=0.6u
+X2 xp PHAZBH xp VSS sg13_hv_nmos w=0.3u l=0.6u
+X3 xp_t outp VSS VSS sg13_hv_nmos w=0.6u l=0.9u
+X4 xp_t outn VSS VSS sg13_hv_nmos w=0.6u l=0.9u
+X5 xl_x1 outp xl_tl VSS sg13_lv_nmos w=0.5u l=0.5u
+X6 xp_s VBN xp_t VSS sg13_lv_nmos w=8u l=2u
+X7 outn VBP AVDD AVDD sg13_lv_pmos w=8u l=2u
+C0 outp xl_a1 1f
+.ends
+"""
+
+
+def test_flat_column_is_cut_on_thick_oxide_only():
+    text, moved, found = stab_bench.open_column(FLAT_COLUMN)
+    assert moved == {"OUTP_SW": 1, "OUTN_SW": 1, "GATE_P": 1, "GATE_N": 1}
+    assert found == {"m1": "x6", "m4": "x7"}
+    nodes = devices(text)
+    assert nodes["X0"] == ["xp", "PHAZH", "OUTN_SW", "VSS"]
+    assert nodes["X1"] == ["OUTP_SW", "PHAZH", "xn", "VSS"]
+    assert nodes["X3"][1] == "GATE_P"
+    assert nodes["X5"][1] == "outp"
+    assert "C0 outp xl_a1 1f" in text
+
+
+def test_column_deck_places_one_opened_channel():
+    deck = ("Title\n.include spice/ns_column.sp\nxs0 a b ns_sample\nxp0 c d ns_preamp_open\n"
+            "xl0 e f ns_latch\nxh xs0.pr h level_hold\nxh1 xc1.xs.pr h level_hold\n"
+            "let low = v(xp0.s) - v(xp0.t) - @n.xp0.xm1.nsg13_lv_nmos[vdss]\n.end\n")
+    text = stab_bench.column_deck(deck, {"m1": "x6", "m4": "x7"})
+    assert "ns_column.sp" not in text
+    assert text.count("ns_column_open") == 1
+    assert "xh pr0 h level_hold" in text and "xh1 xc1.xs_pr h level_hold" in text
+    assert "v(s0) - v(t0) - @n.x0.x6.nsg13_lv_nmos[vdss]" in text
