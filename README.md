@@ -47,6 +47,27 @@ the run logs of that run.
 | az_stability | stab.pm_az_deg | at least 45 deg | 78.6 deg (ss_cold) | 78.6 to 87.8 deg |
 | cm_stability | stab.pm_cm_deg | at least 45 deg | 100.0 deg (ss_hot) | 100.0 to 113.5 deg |
 
+### Drawn blocks
+
+ns_switch6 and ns_column are drawn in Magic and listed with their layouts, so the rows above
+now simulate them from their extracted netlists (wiring capacitance only), and ns_sample,
+ns_preamp and ns_latch have lost their estimated wire loads. The table above predates this and
+has not been rerun at every corner. Each drawn block has its own configuration with one row on
+the block alone, and `signoff run` on each ended SIGNOFF PASS: zero DRC errors, an LVS match,
+and the row below on the extracted netlist. ns_column is 20 um wide and 164.9 um high, and
+its configuration also catches the planted swap of the input pair's cross-connection in LVS.
+
+| Block | Row | Limit | Figure at each corner |
+|---|---|---|---|
+| ns_column | decision_delay, delay from the deciding clock edge to CMP at 1 LSB of overdrive | 40 ns | tt 16.3, ss_cold 19.3, ff_cold 16.1, sf_cold 16.1 ns |
+| ns_switch6 | path_res, worst path from a bus at 1.6 V, VDDH 3.0 V | 25 kohm | tt 13.2, ss_hot 20.2, ff_cold 9.7 kohm |
+
+With the extracted column, single runs at tt gave (`signoff sim signoff/notch_stripe.toml BENCH
+--corner tt`, the offset bench with `--samples 0`): offset.vos_mv -0.59 mV, noise.vn_uv 206 uV,
+settle.t_us 0.76 us, stab.pm_az_deg 90.6 deg and stab.pm_cm_deg 90.0 deg. The preamp's
+bandwidth from RAMP falls from 2.6 MHz on the schematic to 1.4 MHz with the drawn output
+wiring (design note "Column layout: wiring on the preamp outputs").
+
 The whole CI run took 37 minutes on 8 cores, and its benches 202 CPU-minutes of ngspice analysis
 time (`make times`), over the plan's 180.
 
