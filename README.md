@@ -64,7 +64,9 @@ its configuration also catches the planted swap of the input pair's cross-connec
 
 With the extracted column, single runs at tt gave (`signoff sim signoff/notch_stripe.toml BENCH
 --corner tt`, the offset bench with `--samples 0`): offset.vos_mv -0.59 mV, noise.vn_uv 206 uV,
-settle.t_us 0.76 us, stab.pm_az_deg 90.6 deg and stab.pm_cm_deg 90.0 deg. The preamp's
+settle.t_us 0.76 us, stab.pm_az_deg 90.6 deg and stab.pm_cm_deg 90.0 deg. The drift bench,
+which now runs outside CI (`signoff sim sweeps/crossings.toml drift --corner tt`), gave
+0.003 LSB. The preamp's
 bandwidth from RAMP falls from 2.6 MHz on the schematic to 1.4 MHz with the drawn output
 wiring (design note "Column layout: wiring on the preamp outputs").
 
