@@ -37,7 +37,8 @@ every connection, so the cross-connection of the pair is the four entries of ``p
 The capacitors' top plates are XP and XN. Each side has its own TopMetal1 lane down the
 column edge (XP on the left, XN on the right), and both lanes step down to Metal3 just above
 the auto-zero row, so XP and XN stay within the capacitor stack and the first two device
-rows. The latch clock and CMP are more than 60 um below them. RAMP and VREF cross the
+rows, whose lowest XP line is at y = -94.5 um. The latch clock line is 50 um and CMP 70 um
+below it. RAMP and VREF cross the
 column on Metal5 through their bottom plates, and a Metal4 strap on the right joins the two
 VREF plates. PS and PR reach their plates on Metal4.
 
