@@ -63,7 +63,7 @@ its configuration also catches the planted swap of the input pair's cross-connec
 | ns_switch6 | path_res, worst path from a bus at 1.6 V, VDDH 3.0 V | 25 kohm | tt 13.2, ss_hot 20.2, ff_cold 9.7 kohm |
 
 With the extracted column, single runs at tt gave (`signoff sim signoff/notch_stripe.toml BENCH
---corner tt`, the offset bench with `--samples 0`): offset.vos_mv -0.59 mV, noise.vn_uv 206 uV,
+--corner tt`, the offset bench with `--samples 0`): offset.vos_mv 0.23 mV, noise.vn_uv 206 uV,
 settle.t_us 0.76 us, stab.pm_az_deg 90.6 deg and stab.pm_cm_deg 90.0 deg. The drift bench,
 which now runs outside CI (`signoff sim sweeps/crossings.toml drift --corner tt`), gave
 0.003 LSB. The preamp's
