@@ -17,7 +17,7 @@ The latch is now drawn in the middle of the column: the first stage with MT in t
 the cross-coupled pair next to it, the reset and cross-coupled PMOS at a 1.2 um pitch, and
 the inverters that drive the set devices below their own inputs. Local lines are 0.22 um wide
 and the risers 0.22 um. A1 and A2 now carry 7.3 fF and X1 and X2 2.9 to 3.0 fF, and the same
-bench gives a decision delay of 16.2 ns at tt against 3.8 ns on the schematic
+bench gives a decision delay of 16.3 ns at tt against 3.8 ns on the schematic
 (``signoff sim signoff/ns_column.toml column_delay --corner tt``, with and without
 ``--schematic``). About 2 fF of the 7.3 fF on A1 is coupling to the well and 1.7 fF to the
 substrate, so a smaller figure needs a shorter or narrower first stage rather than shorter
