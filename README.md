@@ -66,7 +66,9 @@ With the extracted column, single runs at tt gave (`signoff sim signoff/notch_st
 --corner tt`, the offset bench with `--samples 0`): offset.vos_mv 0.23 mV, noise.vn_uv 206 uV,
 settle.t_us 0.76 us, stab.pm_az_deg 90.6 deg and stab.pm_cm_deg 90.0 deg. The drift bench,
 which now runs outside CI (`signoff sim sweeps/crossings.toml drift --corner tt`), gave
-0.003 LSB. The preamp's
+0.003 LSB. The convert bench at tt gave codes_typ 1.37 LSB, over its 1 LSB limit, with every
+channel's error negative (-0.45 to -1.37 LSB); this run also has the slice's new estimated
+loads on the lines across the columns, and the cause is not yet found. The preamp's
 bandwidth from RAMP falls from 2.6 MHz on the schematic to 1.4 MHz with the drawn output
 wiring (design note "Column layout: wiring on the preamp outputs").
 
