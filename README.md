@@ -47,6 +47,31 @@ the run logs of that run.
 | az_stability | stab.pm_az_deg | at least 45 deg | 78.6 deg (ss_cold) | 78.6 to 87.8 deg |
 | cm_stability | stab.pm_cm_deg | at least 45 deg | 100.0 deg (ss_hot) | 100.0 to 113.5 deg |
 
+### Drawn blocks
+
+ns_switch6 and ns_column are drawn in Magic and listed with their layouts, so the rows above
+now simulate them from their extracted netlists (wiring capacitance only), and ns_sample,
+ns_preamp and ns_latch have lost their estimated wire loads. The table above predates this and
+has not been rerun at every corner. Each drawn block has its own configuration with one row on
+the block alone, and `signoff run` on each ended SIGNOFF PASS: zero DRC errors, an LVS match,
+and the row below on the extracted netlist. ns_column is 20 um wide and 164.9 um high, and
+its configuration also catches the planted swap of the input pair's cross-connection in LVS.
+
+| Block | Row | Limit | Figure at each corner |
+|---|---|---|---|
+| ns_column | decision_delay, delay from the deciding clock edge to CMP at 1 LSB of overdrive | 40 ns | tt 16.3, ss_cold 19.3, ff_cold 16.1, sf_cold 16.1 ns |
+| ns_switch6 | path_res, worst path from a bus at 1.6 V, VDDH 3.0 V | 25 kohm | tt 13.2, ss_hot 20.2, ff_cold 9.7 kohm |
+
+With the extracted column, single runs at tt gave (`signoff sim signoff/notch_stripe.toml BENCH
+--corner tt`, the offset bench with `--samples 0`): offset.vos_mv 0.23 mV, noise.vn_uv 206 uV,
+settle.t_us 0.76 us, stab.pm_az_deg 90.6 deg and stab.pm_cm_deg 90.0 deg. The drift bench,
+which now runs outside CI (`signoff sim sweeps/crossings.toml drift --corner tt`), gave
+0.003 LSB. The convert bench at tt gave codes_typ 1.37 LSB, over its 1 LSB limit, with every
+channel's error negative (-0.45 to -1.37 LSB); this run also has the slice's new estimated
+loads on the lines across the columns, and the cause is not yet found. The preamp's
+bandwidth from RAMP falls from 2.6 MHz on the schematic to 1.4 MHz with the drawn output
+wiring (design note "Column layout: wiring on the preamp outputs").
+
 The whole CI run took 37 minutes on 8 cores, and its benches 202 CPU-minutes of ngspice analysis
 time (`make times`), over the plan's 180.
 
@@ -77,7 +102,8 @@ make test    # Python tests, then signoff run on each configuration in signoff/,
 
 `make` alone builds the netlists of the leaf cells from their xschem schematics, the layout of
 each drawn block from its Magic script (`make layout`), and the Icarus image of the controller.
-A drawn block has its own configuration (`signoff/ns_switch6.toml`), which `make test` runs too.
+A drawn block has its own configuration (`signoff/ns_switch6.toml`, `signoff/ns_column.toml`),
+which `make test` runs too.
 
 ## Layout of the sources
 
@@ -85,7 +111,7 @@ A drawn block has its own configuration (`signoff/ns_switch6.toml`), which `make
 |---|---|
 | cells/ | leaf cells as xschem schematics: ns_dcs3, ns_sample, ns_preamp, ns_latch, ns_bias, ns_lvlsh |
 | spice/ | levels above the leaves: ns_switch6, ns_column, ns_slice, and the controller's bench wrapper ns_ctrl_io |
-| layout/ | Magic scripts of the drawn blocks: ns_switch6 |
+| layout/ | Magic scripts of the drawn blocks: ns_switch6, ns_column |
 | rtl/ | ns_ctrl (SystemVerilog) and its d_cosim wrapper |
 | benches/ | ngspice decks, one per sign-off bench |
 | scripts/ | measurements and post-processing in Python |
