@@ -136,8 +136,8 @@ the pair's Vgs, so the auto-zero level tracks
 the bottom of its window} 60 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 220 0 0 {name=MPL
 l=2u
-w=8u
-ng=1
+w=32u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -146,7 +146,9 @@ C {lab_pin.sym} 440 190 0 1 {name=l37 lab=AVDD}
 C {lab_pin.sym} 400 220 0 0 {name=l38 lab=VBP}
 C {lab_pin.sym} 440 250 0 1 {name=l39 lab=VBL}
 C {lab_pin.sym} 440 220 0 1 {name=l40 lab=AVDD}
-T {0.5 uA for the latch tails} 480 260 0 0 0.2 0.2 {}
+T {2 uA for the latch tails, 4 uA in each:
+the drawn latch must resolve in the
+clock's 20 ns high phase} 480 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=MBL
 l=1u
 w=0.5u
