@@ -21,14 +21,16 @@ xazb phazb PHAZ DVDD VSS sg13g2_inv_1
 xlsaz PHAZ PHAZH DVDD VDDH VSS ns_lvlsh
 xlsazb phazb PHAZBH DVDD VDDH VSS ns_lvlsh
 
-* lines across the six columns
-* About 20 fF for 120 um of wire at the 20 um column pitch. The select lines run inside the drawn
-* switch block, whose extracted wiring carries them.
-xwphazh PHAZH VSS cparasitic c=20f
-xwphazbh PHAZBH VSS cparasitic c=20f
-xwphrh PHRH VSS cparasitic c=20f
-xwphsh PHSH VSS cparasitic c=20f
-xwclk clki VSS cparasitic c=20f
+* line stubs from the drivers to the column array
+* The phase and clock lines cross the six columns inside the drawn ns_column, whose extraction
+* carries that wire, so only the stub from the driver to the first column is estimated here,
+* about 5 fF. RAMP and VREF reach each column at a pin, so their 120 um across the six columns
+* at the 20 um pitch are estimated at 20 fF.
+xwphazh PHAZH VSS cparasitic c=5f
+xwphazbh PHAZBH VSS cparasitic c=5f
+xwphrh PHRH VSS cparasitic c=5f
+xwphsh PHSH VSS cparasitic c=5f
+xwclk clki VSS cparasitic c=5f
 xwramp RAMP VSS cparasitic c=20f
 xwvref VREF VSS cparasitic c=20f
 
