@@ -54,7 +54,7 @@ C {lab_pin.sym} 860 -300 0 1 {name=l12 lab=AVDD}
 T {VBP diode, two fingers of the load unit} 900 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -300 0 0 {name=MPN
 l=2u
-w=22u
+w=16u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -64,9 +64,7 @@ C {lab_pin.sym} 1280 -330 0 1 {name=l13 lab=AVDD}
 C {lab_pin.sym} 1240 -300 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 1280 -270 0 1 {name=l15 lab=VBN}
 C {lab_pin.sym} 1280 -300 0 1 {name=l16 lab=AVDD}
-T {1.4 uA into the tail replica, 4.1 uA
-in each preamp: the drawn output wiring
-would hold the bandwidth under 2 MHz} 1320 -260 0 0 0.2 0.2 {}
+T {1 uA into the tail replica} 1320 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MB1
 l=2u
 w=16u
