@@ -54,7 +54,9 @@ xwphsh phsh 0 cparasitic c=15f
 xwclk clki 0 cparasitic c=15f
 
 * ramp: VREF through the auto-zero, 24 LSB below it at each count 0, 1 LSB per clock
-vramp ramp_s 0 pwl(0 {vref} {tphaz+25n} {vref} {tphaz+35n} {vref-24*lsb} {toff} {vref-24*lsb}
+* The ramp steps to its start 8 to 18 ns after PHAZ falls, once the auto-zero switches are open.
+* Count 0 is decided at the next edge, so a later step leaves the preamp too little time.
+vramp ramp_s 0 pwl(0 {vref} {tphaz+8n} {vref} {tphaz+18n} {vref-24*lsb} {toff} {vref-24*lsb}
 + {txfer} {vref+24*lsb} {txfer+10n} {vref-24*lsb} {tsig} {vref-24*lsb}
 + {tend} {vref+1048*lsb} {tend+10n} {vref})
 rramp ramp_s ramp 500

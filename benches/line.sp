@@ -50,7 +50,9 @@ vraw raw 0 0
 
 * ramp, every line: VREF through auto-zero, 24 LSB below it at count 0, 1 LSB per clock for
 * 168 clocks, so that codes 0 to 127 convert with up to 16 LSB of offset
-vramp ramp_s 0 pwl(0 {vref} {trel+25n} {vref} {trel+35n} {vref-24*lsb} {toff} {vref-24*lsb}
+* The ramp steps to its start 8 to 18 ns after PHAZ falls, once the auto-zero switches are open.
+* Count 0 is decided at the next edge, so a later step leaves the preamp too little time.
+vramp ramp_s 0 pwl(0 {vref} {trel+8n} {vref} {trel+18n} {vref-24*lsb} {toff} {vref-24*lsb}
 + {txfer} {vref+24*lsb} {txfer+10n} {vref-24*lsb} {tsig} {vref-24*lsb}
 + {tend} {vref+144*lsb} {tend+10n} {vref} {tline} {vref}) td={t0} r=0
 rramp ramp_s ramp 500
