@@ -197,8 +197,9 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
    * - T7
      - ns_slice had no estimated wire load on the lines that cross the six columns.
      - schematic rows read optimistic
-     - 20 fF on the latch clock, both auto-zero phases, PHRH, PHSH, RAMP and VREF. The select
-       lines run inside the drawn ns_switch6, whose extraction carries them.
+     - The phase, clock and select lines cross the columns inside the drawn ns_column and
+       ns_switch6, whose extraction carries them, and ns_slice adds a 5 fF stub from each
+       driver. RAMP and VREF reach each column at a pin and carry 20 fF across the six columns.
      - convert, power, supply.
    * - T8
      - The offset bench started the latch in an unknown state and ramped at a quarter of the
