@@ -124,7 +124,7 @@ def line_errors(wave, codes):
     return rows
 
 
-def release_steps(wave, before=3e-9, after=18e-9):
+def release_steps(wave, before=3e-9, after=6e-9):
     """Release step per channel: XN alone and XP - XN referred to the input, in LSB.
 
     The ramp drop that follows the release gives the ramp-to-XP gain, which with CS = CR is also
