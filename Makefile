@@ -55,10 +55,10 @@ pytest: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@for config in $(SIGNOFF_CONFIGS); do \
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 times:
 	$(PYTHON) scripts/bench_times.py build/signoff/notch_stripe
