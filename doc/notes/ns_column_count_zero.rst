@@ -18,7 +18,7 @@ Fix
 
 The ramp steps 8 to 18 ns after PHAZ falls, once the auto-zero switches are open, in the line
 and full-scale benches. This is a requirement on the ramp generator, which is not part of this
-block. With it no channel is flagged at tt or ss_cold. A faster preamp was tried first: the
+block. With it no channel is flagged at any of the five corners in the CI run's convert bench. A faster preamp was tried first: the
 tail current raised to 4.1 uA through the bias mirror moved the auto-zero level to 0.77 V at
 tt, leaving 15 mV of tail headroom (9 mV at ss_cold), and lowered the bandwidth from RAMP to
 1.39 MHz, so it was reverted.
