@@ -20,7 +20,7 @@ Using Dynamic Column Fixed-Pattern Noise Reduction" (IEEE Journal of Solid-State
                                       RAMP --||CR-- XP    VREF --||CR'-- XN
  SEL1..5, PHR, PHS, PHAZ --[ns_lvlsh x9]-- SELH1..5, PHRH, PHSH, PHAZH, PHAZBH (VDDH)
  CLK --[kit inverters on AVDD]-- latch clock
- IREF --[ns_bias]-- VBN, VBP, VBL (shared by the six columns)
+ IREF --[ns_bias]-- VBN, VBP, VBL (shared by the six columns; latch tails at 4 uA)
  CMP0..5 --> ns_ctrl (sequencer, LFSR, Gray counter, captures, subtraction, column-order restore)
 ```
 
@@ -29,63 +29,56 @@ Using Dynamic Column Fixed-Pattern Noise Reduction" (IEEE Journal of Solid-State
 Every figure names the run that made it and whether it comes from the schematic, an extracted
 layout or the model. The limits are the specification's.
 
-All figures below are schematic runs with estimated wire loads: no block is drawn yet, and the
-real-number model does not exist yet. They come from the sign-off run of `make test` in CI on a
-clean clone (`signoff run signoff/notch_stripe.toml`, verdict SIGNOFF OPEN), at the corners that
-each row names, or all four locked corners where it names none. The per-corner ranges come from
-the run logs of that run.
+ns_column and ns_switch6 are drawn in Magic, so every row below simulates them from their
+extracted netlists (wiring capacitance only), with ns_bias, ns_lvlsh and the kit cells as
+schematics and estimated loads on the line stubs of ns_slice. The figures come from a
+`bash .ci/run` on a clean clone of commit 41b5edf (`signoff run signoff/notch_stripe.toml`),
+at the corners that each row names, or all five locked corners where it names none. Later
+commits change only documents and the pending list. The real-number model does not exist yet.
 
 | Row | Figure | Limit | Worst (corner) | Range over corners |
 |---|---|---|---|---|
-| codes_typ | convert.err_lsb | 1 LSB at tt | 0.22 LSB (tt) | |
-| codes_corners | convert.err_lsb | 2 LSB | 0.81 LSB (ff_cold) | 0.15 to 0.81 LSB |
-| offset_sigma | offset.vos_mv, sigma of 40 samples | 1.5 mV | 0.95 mV (tt) | 0.83 mV (ss_cold) to 0.95 mV (tt) |
-| noise | noise.vn_uv, estimate from .noise and kT/C | 300 uV | 233 uV (ss_hot) | 174 to 233 uV |
-| supply_shift | supply.shift_lsb | 1 LSB | 0.58 LSB (ss_cold) | 0 to 0.58 LSB |
-| settle | settle.t_us | 1 us at ss_hot | 0.87 us (ss_hot) | |
-| power | power.p_col_uw | 15 uW at tt | 6.4 uW (tt) | |
-| az_stability | stab.pm_az_deg | at least 45 deg | 78.6 deg (ss_cold) | 78.6 to 87.8 deg |
-| cm_stability | stab.pm_cm_deg | at least 45 deg | 100.0 deg (ss_hot) | 100.0 to 113.5 deg |
+| codes_typ | convert.err_lsb | 1 LSB at tt | 0.51 LSB (tt) | |
+| codes_corners | convert.err_lsb | 2 LSB | 1.47 LSB (ff_cold) | 0.49 to 1.47 LSB |
+| offset_sigma | offset.vos_mv, sigma of 40 samples | 1.5 mV | 1.25 mV (ss_cold) | 0.96 mV (tt) to 1.25 mV (ss_cold) |
+| noise | noise.vn_uv, estimate from .noise and kT/C | 300 uV | 232 uV (ss_hot) | 198 to 232 uV; not measured at ss_cold |
+| settle | settle.t_us | 1 us at ss_hot | 0.88 us (ss_hot) | |
+| power | power.p_col_uw | 15 uW at tt | 9.5 uW (tt) | |
+| az_stability | stab.pm_az_deg | at least 45 deg | 90.6 deg (ff_cold) | 90.6 to 90.9 deg |
+| cm_stability | stab.pm_cm_deg, the worse of auto-zero and conversion | at least 45 deg | 89.3 deg (ff_cold) | 89.3 to 92.8 deg |
+| cm_sense (own row) | stab.cm_balance | at least 0.9 | 1.0 | 1.0 at every corner |
+| fullscale (own row) | fullscale.err_lsb, 85 C | 1 LSB | 8.1 LSB (ss_hot) | 7.9 LSB at tt; missed |
 
-### Drawn blocks
+The supply row's four-line bench was still running when this table was written, and its
+figures are in the CI log of the landing. `signoff/pending` lists the rows that are missed or
+not measured (fullscale, and noise at ss_cold), with their figures, and every row, cell and
+fault not yet built.
 
-ns_switch6 and ns_column are drawn in Magic and listed with their layouts, so the rows above
-now simulate them from their extracted netlists (wiring capacitance only), and ns_sample,
-ns_preamp and ns_latch have lost their estimated wire loads. The table above predates this and
-has not been rerun at every corner. Each drawn block has its own configuration with one row on
-the block alone, and `signoff run` on each ended SIGNOFF PASS: zero DRC errors, an LVS match,
-and the row below on the extracted netlist. ns_column is 20 um wide and 164.9 um high, and
-its configuration also catches the planted swap of the input pair's cross-connection in LVS.
+Each drawn block has its own configuration with one row on the block alone, and `signoff run`
+on each ended SIGNOFF PASS in the helper branches that drew them: zero DRC errors, an LVS match
+and the row on the extracted netlist. ns_column is 20 um wide and 164.9 um high, and its
+configuration also catches the planted swap of the input pair's cross-connection in LVS. The
+planted fault in which both triode devices sense OUTP moves stab.cm_balance to 0.5 at tt
+(`signoff sim signoff/notch_stripe.toml stab --corner tt` on a patched clone, extracted).
 
-| Block | Row | Limit | Figure at each corner |
+| Block | Row | Limit | Figure |
 |---|---|---|---|
-| ns_column | decision_delay, delay from the deciding clock edge to CMP at 1 LSB of overdrive | 40 ns | tt 16.3, ss_cold 19.3, ff_cold 16.1, sf_cold 16.1 ns |
+| ns_column | decision_delay, from the deciding clock edge to CMP at 1 LSB of overdrive | 40 ns | 5.4 ns at tt with the latch tails at 4 uA (`signoff sim signoff/ns_column.toml column_delay --corner tt`) |
 | ns_switch6 | path_res, worst path from a bus at 1.6 V, VDDH 3.0 V | 25 kohm | tt 13.2, ss_hot 20.2, ff_cold 9.7 kohm |
 
-With the extracted column, single runs at tt gave (`signoff sim signoff/notch_stripe.toml BENCH
---corner tt`, the offset bench with `--samples 0`): offset.vos_mv 0.23 mV, noise.vn_uv 206 uV,
-settle.t_us 0.76 us, stab.pm_az_deg 90.6 deg and stab.pm_cm_deg 90.0 deg. The drift bench,
-which now runs outside CI (`signoff sim sweeps/crossings.toml drift --corner tt`), gave
-0.003 LSB. The convert bench at tt gave codes_typ 1.37 LSB, over its 1 LSB limit, with every
-channel's error negative (-0.45 to -1.37 LSB); this run also has the slice's new estimated
-loads on the lines across the columns, and the cause is not yet found. The preamp's
-bandwidth from RAMP falls from 2.6 MHz on the schematic to 1.4 MHz with the drawn output
-wiring (design note "Column layout: wiring on the preamp outputs").
+The plan's preamp bandwidth of 2 to 3 MHz holds on the schematic (2.13 to 2.79 MHz) but not
+with the drawn output wiring: the stab bench gives 1.22 MHz (ss_hot) to 1.63 MHz (ff_cold) on
+the extracted column. The ramp must therefore step to its start within about 18 ns of the
+release (design note "Column: count 0 decided before the preamp had moved").
 
-The whole CI run took 37 minutes on 8 cores, and its benches 202 CPU-minutes of ngspice analysis
-time (`make times`), over the plan's 180.
+The drift bench and the latch bench are diagnostics that run outside CI
+(`signoff sim sweeps/crossings.toml drift --corner C --at temp=85`). The crossings record
+(`make crossings`) has not run to its end on the final circuit, and the mismatch record
+(`make mismatch`, doc/mismatch.rst) holds the nominal run and one of its five draws.
 
-The rows fpn_ratio, model_agree, logic_bench, logic_reset, flow_setup, flow_hold and
-flow_violations have no bench yet, and `signoff/pending` lists them with every cell and planted
-fault still to be built.
-
-The drift bench is not a row. It holds a full-scale bright pixel on one column for a whole
-1072-clock line and reports the change of XP - XN referred to the input, through the gain from
-the bus to XP - XN that it measures on a 2 mV dip near balance. The input pair and the
-auto-zero switches are thick-oxide, and the bench gives at most 0.05 LSB (ff_cold at 85 C;
-schematic, `signoff sim signoff/notch_stripe.toml drift --corner C --at temp=85` at every
-corner). The benches of the rows run a 128-code window and do not reach this case, so the
-codes rows above say nothing about codes near full scale until the full-scale row exists.
+The benches take more than the plan's 190 CPU-minutes of analysis: under the load of the CI run
+a convert line took about 25 minutes, a full-scale line about 13 and an offset sample about
+1.1, and `make times` prints each bench's time after the sign-off run.
 
 ## Using it
 
