@@ -150,7 +150,8 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
      - The project's row ``fullscale`` (``benches/fullscale.sp``): one column with a bench
        pixel through a whole line with a bright step of 1000.5 LSB, the code from the clock
        edges of its two decisions, at 85 C at every corner. A schematic run at tt gave
-       0.06 LSB.
+       0.06 LSB. With the drawn column the CI run gives 7.9 LSB (tt) and 8.1 LSB (ss_hot),
+       which ``signoff/pending`` lists.
    * - T2
      - With AVDD 1.32 V and DVDD 1.08 V at ff and 85 C the latch's first stage fell only to
        0.6 V, and the PMOS set devices of the second stage never set it for +-2 mV.
@@ -227,8 +228,9 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
      - risks noise
      - The ramp-to-output bandwidth is set by the preamp's own output capacitance, with
        neutralising devices that cancel the pair's gate-drain feedback onto XP and XN.
-     - stab bench prints ``bw_hz`` at every corner (2.13 to 2.79 MHz in the schematic runs
-       at the five corners); noise bench at every corner.
+     - stab bench prints ``bw_hz`` at every corner: 2.13 to 2.79 MHz on the schematic, but
+       1.22 to 1.63 MHz with the drawn output wiring (CI run), which ``signoff/pending``
+       lists; noise bench at every corner.
    * - T12
      - Without CX, XN holds about half of XP's capacitance once PR floats.
      - risks codes rows
