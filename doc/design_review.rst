@@ -150,7 +150,7 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
      - The project's row ``fullscale`` (``benches/fullscale.sp``): one column with a bench
        pixel through a whole line with a bright step of 1000.5 LSB, the code from the clock
        edges of its two decisions, at 85 C at every corner. A schematic run at tt gave
-       0.06 LSB. With the drawn column the CI run gives 7.9 LSB (tt) and 8.1 LSB (ss_hot),
+       0.06 LSB. With the drawn column the CI run gives 7.0 to 8.6 LSB over the five corners,
        which ``signoff/pending`` lists.
    * - T2
      - With AVDD 1.32 V and DVDD 1.08 V at ff and 85 C the latch's first stage fell only to

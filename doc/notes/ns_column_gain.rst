@@ -5,8 +5,10 @@ With the drawn column, the 88.5 LSB step reads one code short on the channels th
 it in some runs: 87 for a d of 88.47 LSB at ff_cold (error -1.47 LSB) in the CI run's convert
 bench, and -1.32 and -1.29 LSB on two channels of the first mismatch draw at tt (``make
 mismatch``). At tt, ss_hot, ss_cold and sf_cold every error lies within -0.53 to 0.51 LSB, a
-constant offset within the quantisation. The row that holds the corners allows 2 LSB, so every
-row passes, but the margin at ff_cold is small.
+constant offset within the quantisation. The row that holds the corners allows 2 LSB, so the codes
+rows pass, but the margin at ff_cold is small. The full-scale line reads about 991 for a step of
+about 999 LSB at every corner (7.0 to 8.6 LSB), which fits a gain about 0.8 % low better than
+leakage, since it hardly changes from ss_cold to ff_cold.
 
 Read so far
 -----------

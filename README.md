@@ -47,7 +47,7 @@ commits change only documents and the pending list. The real-number model does n
 | az_stability | stab.pm_az_deg | at least 45 deg | 90.6 deg (ff_cold) | 90.6 to 90.9 deg |
 | cm_stability | stab.pm_cm_deg, the worse of auto-zero and conversion | at least 45 deg | 89.3 deg (ff_cold) | 89.3 to 92.8 deg |
 | cm_sense (own row) | stab.cm_balance | at least 0.9 | 1.0 | 1.0 at every corner |
-| fullscale (own row) | fullscale.err_lsb, 85 C | 1 LSB | 8.1 LSB (ss_hot) | 7.9 LSB at tt; missed |
+| fullscale (own row) | fullscale.err_lsb, 85 C | 1 LSB | 8.6 LSB (ff_cold) | 7.0 to 8.6 LSB; missed |
 
 The supply row's four-line bench was still running when this table was written, and its
 figures are in the CI log of the landing. `signoff/pending` lists the rows that are missed or
