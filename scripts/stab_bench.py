@@ -59,6 +59,36 @@ def mos_nodes(tokens):
     return [node.upper() for node in tokens[1:5]]
 
 
+SWITCH_ENDS = {("XP", "OUTN"): "OUTN_SW", ("XN", "OUTP"): "OUTP_SW"}
+GATE_ENDS = {"OUTP": "GATE_P", "OUTN": "GATE_N"}
+
+
+def cut_loops(tokens, nodes, moved):
+    """Move an auto-zero switch's output end, or a gate that senses an output, to its port."""
+    drain, gate, source, _ = nodes
+    if gate in ("PHAZH", "PHAZBH"):
+        for (inner, outer), cut in SWITCH_ENDS.items():
+            if {drain, source} == {inner, outer}:
+                position = 1 if drain == outer else 3
+                tokens[position] = cut
+                moved[cut] += 1
+    if gate in GATE_ENDS:
+        tokens[2] = GATE_ENDS[gate]
+        moved[GATE_ENDS[gate]] += 1
+
+
+def check_cuts(cell, moved, gates="gate"):
+    """Both auto-zero switches cut alike, and some gate senses the outputs.
+
+    A one-sided common-mode sense is cut as it is drawn, and the bench's balance figure shows it.
+    """
+    if not moved["OUTN_SW"] or moved["OUTN_SW"] != moved["OUTP_SW"]:
+        raise BenchError(f"{cell} has {moved['OUTN_SW']} and {moved['OUTP_SW']} auto-zero switches "
+                         "from XP to OUTN and from XN to OUTP, so the loop cannot be cut alike")
+    if not moved["GATE_P"] + moved["GATE_N"]:
+        raise BenchError(f"{cell} has no {gates} on OUTP or OUTN, so there is no common-mode loop")
+
+
 def open_preamp(netlist_text):
     """Copy the preamp with its two feedback paths cut.
 
@@ -73,8 +103,6 @@ def open_preamp(netlist_text):
         if port not in ports:
             raise BenchError(f"{CELL} has no port {port}")
 
-    switch_ends = {("XP", "OUTN"): "OUTN_SW", ("XN", "OUTP"): "OUTP_SW"}
-    gate_ends = {"OUTP": "GATE_P", "OUTN": "GATE_N"}
     moved = {name: 0 for name in BREAK_PORTS}
     opened = []
     for line in body:
@@ -83,29 +111,9 @@ def open_preamp(netlist_text):
         if nodes is None:
             opened.append(line)
             continue
-        drain, gate, source, _ = nodes
-
-        # cut the auto-zero switches at their output end
-        if gate in ("PHAZH", "PHAZBH"):
-            for (inner, outer), cut in switch_ends.items():
-                if {drain, source} == {inner, outer}:
-                    position = 1 if drain == outer else 3
-                    tokens[position] = cut
-                    moved[cut] += 1
-
-        # cut the gates that sense the outputs
-        if gate in gate_ends:
-            tokens[2] = gate_ends[gate]
-            moved[gate_ends[gate]] += 1
+        cut_loops(tokens, nodes, moved)
         opened.append(" ".join(tokens))
-
-    # check that both auto-zero switches are cut and that some gate senses the outputs
-    # A one-sided common-mode sense is cut as it is drawn, and the bench's balance figure shows it.
-    if not moved["OUTN_SW"] or moved["OUTN_SW"] != moved["OUTP_SW"]:
-        raise BenchError(f"{CELL} has {moved['OUTN_SW']} and {moved['OUTP_SW']} auto-zero switches "
-                         "from XP to OUTN and from XN to OUTP, so the loop cannot be cut alike")
-    if not moved["GATE_P"] + moved["GATE_N"]:
-        raise BenchError(f"{CELL} has no gate on OUTP or OUTN, so there is no common-mode loop")
+    check_cuts(CELL, moved)
 
     text = [f"* {CELL} with its auto-zero switches and output-sensing gates on own ports",
             f".subckt {OPENED} {' '.join(ports + BREAK_PORTS)}"]
@@ -131,8 +139,6 @@ def open_column(netlist_text):
            for line in body):
         raise BenchError(f"{COLUMN} holds an {CELL} instance, so it is no extracted column")
 
-    switch_ends = {("XP", "OUTN"): "OUTN_SW", ("XN", "OUTP"): "OUTP_SW"}
-    gate_ends = {"OUTP": "GATE_P", "OUTN": "GATE_N"}
     moved = {name: 0 for name in BREAK_PORTS}
     devices = {}
     opened = []
@@ -151,24 +157,11 @@ def open_column(netlist_text):
         if model == "sg13_lv_pmos" and gate == "VBP" and "OUTN" in (drain, source):
             devices["m4"] = tokens[0].lower()
 
-        if model == "sg13_hv_nmos" and gate in ("PHAZH", "PHAZBH"):
-            for (inner, outer), cut in switch_ends.items():
-                if {drain, source} == {inner, outer}:
-                    position = 1 if drain == outer else 3
-                    tokens[position] = cut
-                    moved[cut] += 1
-        if model == "sg13_hv_nmos" and gate in gate_ends:
-            tokens[2] = gate_ends[gate]
-            moved[gate_ends[gate]] += 1
+        # cut the thick-oxide devices only, so the latch's input gates stay on OUTP and OUTN
+        if model == "sg13_hv_nmos":
+            cut_loops(tokens, nodes, moved)
         opened.append(" ".join(tokens))
-
-    # check the cuts as open_preamp does, a one-sided sense included
-    if not moved["OUTN_SW"] or moved["OUTN_SW"] != moved["OUTP_SW"]:
-        raise BenchError(f"{COLUMN} has {moved['OUTN_SW']} and {moved['OUTP_SW']} auto-zero "
-                         "switches from XP to OUTN and from XN to OUTP, so the loop cannot be cut alike")
-    if not moved["GATE_P"] + moved["GATE_N"]:
-        raise BenchError(f"{COLUMN} has no thick-oxide gate on OUTP or OUTN, so there is no "
-                         "common-mode loop")
+    check_cuts(COLUMN, moved, gates="thick-oxide gate")
     for key in ("m1", "m4"):
         if key not in devices:
             raise BenchError(f"{COLUMN} has no {key.upper()} to probe")
