@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VSS}
 T {Ss: W 2u keeps the path below 30 kohm
 with two DCS switches at ss, 85 C, VDDH 3.0 V} 60 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 -300 0 0 {name=MSR
-l=0.45u
+l=1.0u
 w=0.6u
 ng=1
 m=1
@@ -39,10 +39,11 @@ C {lab_pin.sym} 440 -330 0 1 {name=l5 lab=CH}
 C {lab_pin.sym} 400 -300 0 0 {name=l6 lab=PHRH}
 C {lab_pin.sym} 440 -270 0 1 {name=l7 lab=PR}
 C {lab_pin.sym} 440 -300 0 1 {name=l8 lab=VSS}
-T {Sr: near minimum, its charge is stored
-by the closed auto-zero loop} 480 -260 0 0 0.2 0.2 {}
+T {Sr: narrow, its charge is stored by the closed
+auto-zero loop; L 1u keeps CH's strip apart from
+PR's, which floats through both conversions} 480 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 -300 0 0 {name=MSRD
-l=0.45u
+l=1.0u
 w=0.3u
 ng=1
 m=1

@@ -176,12 +176,14 @@ set globals {PHSH PHRH VSS PHAZH PHAZBH VBN VBP VBL CLK AVDD DVDD}
 set y [channel top -0.3 {PHSH PHRH VSS}]
 set row_top [expr {$y - 0.3}]
 device MSS sg13_hv_nmos 2.0 0.45 1 3.0 $row_top
-device MSR sg13_hv_nmos 0.6 0.45 1 4.5 $row_top
-device MSRD sg13_hv_nmos 0.3 0.45 1 6.0 $row_top
+# MSR's length keeps its CH and PR strips apart: PR floats through both conversions
+device MSR sg13_hv_nmos 0.6 1.0 1 4.8 $row_top
+device MSRD sg13_hv_nmos 0.3 1.0 1 6.8 $row_top
 up MSS top PHSH
 up MSR top PHRH
 up MSRD top VSS
-set y [channel sample [expr {$dev(MSS,bottom) - 0.3}] {CH PS PR}]
+# PR's line first, so that its drops are the shortest
+set y [channel sample [expr {$dev(MSS,bottom) - 0.3}] {PR CH PS}]
 down MSS 0 sample CH
 down MSS 1 sample PS
 down MSR 0 sample CH
@@ -195,8 +197,11 @@ cut via1 0.85 $line(sample,CH)
 reach sample CH 0.85
 pin CH metal1 0.7 -0.3 1.0 0
 
-# Capacitors, XN plates at both ends and in the middle: CS' CS CX CR CR'
-set caps {CSP PR XN CS PS XP CX VREF XN CR RAMP XP CRP VREF XN}
+# Capacitors CS' CX CS CR CR'. PR floats through both conversions, so its plate (CS', at
+# the top, nearest its switch) has only VREF's plate beside it: any coupling from the
+# signal onto PR moves XN with the signal and lowers the gain. CS and CR sit side by side
+# for the gain ratio.
+set caps {CSP PR XN CX VREF XN CS PS XP CR RAMP XP CRP VREF XN}
 set cap_top [expr {$y - 1.0}]
 set pos 0
 foreach {name bottom plate} $caps {
@@ -233,20 +238,26 @@ cut via4 19.5 $cap_y(CRP)
 
 # Take PR and PS down to their bottom plates on metal4
 set edge_pr [expr {$cap_y(CSP) + 6.05}]
-set edge_ps [expr {$cap_y(CS) + 6.05}]
 cut via2 6.0 $line(sample,PR)
 cut via3 6.0 $line(sample,PR)
 reach sample PR 6.0
 rect metal3 5.8 [expr {$line(sample,PR) - 0.2}] 6.2 [expr {$line(sample,PR) + 0.2}]
 rect metal4 5.7 [expr {$edge_pr - 0.2}] 6.3 [expr {$line(sample,PR) + 0.2}]
 cut via4 6.0 $edge_pr
-cut via2 3.0 $line(sample,PS)
-cut via3 3.0 $line(sample,PS)
-reach sample PS 3.0
-rect metal3 2.8 [expr {$line(sample,PS) - 0.2}] 3.2 [expr {$line(sample,PS) + 0.2}]
-rect metal4 2.7 [expr {$edge_ps - 0.2}] 3.3 [expr {$line(sample,PS) + 0.2}]
-rect metal5 2.7 [expr {$edge_ps - 0.25}] 3.8 [expr {$edge_ps + 0.25}]
-cut via4 3.0 $edge_ps
+# PS runs down the left edge on metal3, 3 um clear of the plates of CS' and CX, and
+# reaches CS through a metal5 strap drawn as RAMP's strap through CR, so that PS and RAMP
+# couple alike onto the XP and XN lanes. The strap stops short of the XN lane.
+set ps_x 0.4
+cut via2 $ps_x $line(sample,PS)
+reach sample PS $ps_x
+rect metal3 [expr {$ps_x - 0.2}] [expr {$cap_y(CS) - 0.5}] [expr {$ps_x + 0.2}] [expr {$line(sample,PS) + 0.2}]
+rect metal4 [expr {$ps_x - 0.3}] [expr {$cap_y(CS) - 0.5}] [expr {$ps_x + 0.3}] [expr {$cap_y(CS) + 0.5}]
+cut via3 $ps_x $cap_y(CS)
+cut via4 $ps_x $cap_y(CS)
+rect metal5 0.3 [expr {$cap_y(CS) - 0.6}] 17.0 [expr {$cap_y(CS) + 0.6}]
+# Trim pad under the XP lane: about 0.15 fF from PS to XP, which matches the 0.19 fF that
+# still couples CH and PS onto the floating PR (through MSR and the sample channel)
+rect metal5 1.0 [expr {$cap_y(CS) - 3.1}] 2.64 [expr {$cap_y(CS) - 0.6}]
 
 # Run the XP and XN lanes past the capacitors
 set drop [expr {$cap_bottom - 1.5}]

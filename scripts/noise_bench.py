@@ -31,7 +31,8 @@ FLAT_BAND = (3e3, 30e3)
 LATCH_STEP = 10e-6
 LATCH_CHARGE = 2e-18
 LATCH_LEVEL = 10e-3
-LATCH_TRIES = 4
+LATCH_TRIES = 24
+LATCH_REACH = 1e-3
 
 KIT = "$PDK_ROOT/ihp-sg13g2"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -534,9 +535,35 @@ def latch_run(folder, netlist, trip, delta, charge):
     return lambda t: np.interp(t, time, a1 - a2), time, before
 
 
+def next_offset(offset, residue, slope_step, negative, positive):
+    """Next XP offset of the latch balance: the secant step of the residue, or the middle of
+    the bracket that the residues' signs have found when the secant leaves it (the decision
+    is far from linear once the residue is tens of millivolts).
+
+    negative and positive are offsets known to leave a residue of that sign, or None;
+    slope_step is the residue's change for an offset change of LATCH_STEP.
+    """
+    if residue < 0:
+        negative = offset
+    else:
+        positive = offset
+    guess = offset - residue * LATCH_STEP / slope_step if slope_step != 0 else None
+    if negative is not None and positive is not None:
+        lo, hi = min(negative, positive), max(negative, positive)
+        if guess is None or not lo < guess < hi:
+            guess = 0.5 * (lo + hi)
+    elif guess is None:
+        raise BenchError("the latch does not respond to its input")
+    else:
+        # no bracket yet: a saturated residue gives a secant step far too long
+        guess = min(max(guess, offset - LATCH_REACH), offset + LATCH_REACH)
+    return guess, negative, positive
+
+
 def latch_referral(folder, netlist, trip):
     """Latch-input voltage per coulomb on A1, from a balanced decision."""
     offset = 0.0
+    negative, positive = None, None      # offsets known to leave a residue of that sign
     for attempt in range(LATCH_TRIES):
         base, time, base_in = latch_run(folder, netlist, trip, offset, 0)
         step, _, step_in = latch_run(folder, netlist, trip, offset + LATCH_STEP, 0)
@@ -547,7 +574,8 @@ def latch_referral(folder, netlist, trip):
             f"residue {residue * 1e3:.2f} mV")
         if abs(residue) < LATCH_LEVEL / 4:
             break
-        offset -= residue * LATCH_STEP / (step(when) - base(when))
+        offset, negative, positive = next_offset(offset, residue, step(when) - base(when),
+                                                 negative, positive)
     else:
         raise BenchError("the latch decision could not be balanced")
 

@@ -274,3 +274,62 @@ def test_input_gain_is_output_over_input():
     table = np.column_stack([frequency, 0.4 * inoise, inoise])
     names = ["frequency", "onoise_spectrum", "inoise_spectrum"]
     assert noise_bench.input_gain(frequency, names, table) == pytest.approx(0.4)
+
+
+# ---- latch balance ----
+
+def balance(residue_of, tries=noise_bench.LATCH_TRIES):
+    """Run the bench's balance search on a residue function of the XP offset."""
+    offset, negative, positive = 0.0, None, None
+    for _ in range(tries):
+        residue = residue_of(offset)
+        if abs(residue) < noise_bench.LATCH_LEVEL / 4:
+            return offset
+        slope_step = residue_of(offset + noise_bench.LATCH_STEP) - residue
+        offset, negative, positive = noise_bench.next_offset(offset, residue, slope_step,
+                                                             negative, positive)
+    return None
+
+
+def test_balance_linear_is_one_secant_step():
+    # residue 1 mV per uV around a trip at +37 uV: one secant step lands on it
+    def residue_of(offset):
+        return 1e3 * (offset - 37e-6)
+    assert balance(residue_of) == pytest.approx(37e-6, abs=1e-9)
+
+
+def test_balance_saturating_residue_converges_inside_bracket():
+    # a regenerating latch: the residue saturates at 300 mV 20 uV off the trip, so the
+    # secant from a saturated point overshoots; the reach and the bracket bring it back
+    trip = -230e-6
+
+    def residue_of(offset):
+        return 0.3 * math.tanh((offset - trip) / 20e-6)
+    found = balance(residue_of)
+    assert found is not None
+    assert abs(residue_of(found)) < noise_bench.LATCH_LEVEL / 4
+    assert found == pytest.approx(trip, abs=1e-6)
+
+
+def test_balance_gentle_residue_few_steps():
+    # 1 mV per uV near the trip, saturating at 300 mV: a few secant steps
+    trip = -230e-6
+
+    def residue_of(offset):
+        return 0.3 * math.tanh((offset - trip) / 300e-6)
+    assert balance(residue_of, tries=5) == pytest.approx(trip, abs=3e-6)
+
+
+def test_balance_inverted_residue():
+    # the residue falls as the offset rises: the bracket still holds the trip
+    trip = 550e-6
+
+    def residue_of(offset):
+        return -0.3 * math.tanh((offset - trip) / 30e-6)
+    found = balance(residue_of)
+    assert found == pytest.approx(trip, abs=1e-6)
+
+
+def test_balance_without_response_fails():
+    with pytest.raises(BenchError):
+        noise_bench.next_offset(0.0, 0.1, 0.0, None, None)
