@@ -6,8 +6,8 @@ import re
 import subprocess
 import sys
 
-# "BENCH CORNER: name=value, name=value" and "row NAME, met on the schematic: ..." lines
-FIGURES = re.compile(r"^(\w+) ([\w.=,-]+): (.*)$")
+# "BENCH CORNER[ AT]: name=value, name=value" and "row NAME, met on the schematic: ..." lines
+FIGURES = re.compile(r"^(\w+) ([\w.=,-]+(?: [\w.=,-]+)*): (.*)$")
 ROW = re.compile(r"^row (\w+), (.*)$")
 
 

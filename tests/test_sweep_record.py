@@ -31,3 +31,11 @@ def test_garbled_figures_fail():
 
 def test_nothing_printed_gives_no_figures():
     assert sweep_record.parse("") == ([], [])
+
+
+def test_corner_with_settings():
+    # a row with "at" settings prints them after the corner
+    figures, _ = sweep_record.parse(
+        "fullscale ff_hot_split temp=85: code=999, d_lsb=998.6, err_lsb=0.3962\n")
+    assert figures == [("fullscale", "ff_hot_split temp=85",
+                        [["code", "999"], ["d_lsb", "998.6"], ["err_lsb", "0.3962"]])]
