@@ -87,11 +87,14 @@ proc strip {name k} {
 }
 
 # Open a channel of metal2 lines below y, one per net, and return its bottom
+# A net named "-" leaves its track empty, to space the lines on either side apart.
 proc channel {name top nets} {
     global line line_pitch
     set y [expr {$top - 0.5}]
     foreach net $nets {
-        set line($name,$net) $y
+        if {$net ne "-"} {
+            set line($name,$net) $y
+        }
         set y [expr {$y - $line_pitch}]
     }
     return [expr {$y + $line_pitch - 0.5}]
@@ -290,7 +293,9 @@ set pair_gate(M2A) XP
 set pair_gate(M3A) XN
 set pair_gate(M3B) XN
 set pair_gate(M2B) XP
-set y [channel input [expr {$dev(MN1,bottom) - 0.3}] {OUTN OUTP XP XN}]
+# Empty tracks keep the outputs apart from each other and from XP and XN: each output line
+# loads the preamp, and a coupling between the outputs counts twice for a differential signal.
+set y [channel input [expr {$dev(MN1,bottom) - 0.3}] {OUTN - OUTP - XP XN}]
 down MS1 0 input XP
 down MS1 1 input OUTN
 down MD1 0 input XP
@@ -314,16 +319,18 @@ rect metal3 1.69 $line(phase,XP) 1.95 [expr {$drop - 2.1}]
 rect metal3 18.05 $line(phase,XN) 18.31 [expr {$drop - 2.1}]
 
 # Tail
-set y [channel pair [expr {$dev(M2A,bottom) - 0.3}] {OUTN OUTP S VBN}]
+# The drains take the middle strips and the sources the outer ones, as the kit's model assumes
+# for an even finger count, so that the outputs carry half the drain diffusion.
+set y [channel pair [expr {$dev(M2A,bottom) - 0.3}] {OUTN - OUTP - S VBN}]
 foreach name {M2A M2B} {
-    down $name 0 pair OUTN
-    down $name 1 pair S
-    down $name 2 pair OUTN
+    down $name 0 pair S
+    down $name 1 pair OUTN
+    down $name 2 pair S
 }
 foreach name {M3A M3B} {
-    down $name 0 pair OUTP
-    down $name 1 pair S
-    down $name 2 pair OUTP
+    down $name 0 pair S
+    down $name 1 pair OUTP
+    down $name 2 pair S
 }
 device M1 sg13_lv_nmos 48.0 2.0 6 10.0 [expr {$y - 0.3}]
 up M1 pair VBN
@@ -334,8 +341,9 @@ foreach k {0 1 2 3 4 5 6} {
     down M1 $k tail [expr {$k % 2 ? "T" : "S"}]
 }
 riser S 9.0 {pair tail}
-device M6 sg13_hv_nmos 1.8 0.9 3 6.0 [expr {$y - 0.3}]
-device M7 sg13_hv_nmos 1.8 0.9 3 14.0 [expr {$y - 0.3}]
+# Each sense device sits under its output's riser, so the output lines in this channel stay short
+device M6 sg13_hv_nmos 1.8 0.9 3 14.0 [expr {$y - 0.3}]
+device M7 sg13_hv_nmos 1.8 0.9 3 6.0 [expr {$y - 0.3}]
 up M6 tail OUTP
 up M7 tail OUTN
 
@@ -357,7 +365,7 @@ set load_bottom [expr {min($dev(M4,bottom), $dev(M5,bottom))}]
 # Latch input stage
 # The first stage runs on about 1 uA, so the regenerating nodes A1, A2, X1 and X2 are kept
 # within the middle of the column on short lines.
-set y [channel load [expr {$load_bottom - 0.3}] {AVDD OUTN OUTP VBL A1 A2}]
+set y [channel load [expr {$load_bottom - 0.3}] {AVDD - OUTN - OUTP - VBL A1 A2}]
 foreach name {M4 M5} net {OUTN OUTP} {
     foreach k {0 1 2 3} {
         down $name $k load [expr {$k % 2 ? "AVDD" : $net}]
