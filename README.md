@@ -56,7 +56,7 @@ fault not yet built.
 
 Each drawn block has its own configuration with one row on the block alone, and `signoff run`
 on each ended SIGNOFF PASS in the helper branches that drew them: zero DRC errors, an LVS match
-and the row on the extracted netlist. ns_column is 20 um wide and 164.9 um high, and its
+and the row on the extracted netlist. ns_column is 20 um wide and 169.1 um high, and its
 configuration also catches the planted swap of the input pair's cross-connection in LVS. The
 planted fault in which both triode devices sense OUTP moves stab.cm_balance to 0.5 at tt
 (`signoff sim signoff/notch_stripe.toml stab --corner tt` on a patched clone, extracted).
