@@ -73,4 +73,4 @@ CMP      Metal3  bottom edge, x = 10.7 um
 =======  ======  ===============================================
 
 XP, XN, OUTP and OUTN are labelled as inner nets for probes. ``scripts/layout_png.py
-ns_column`` draws ``doc/ns_column_layout.png`` from the built GDS.
+ns_column --width 200`` draws ``doc/ns_column_layout.png`` from the built GDS.
