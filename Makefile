@@ -10,7 +10,7 @@ CTRL_SRC := rtl/ns_ctrl.sv rtl/ns_ctrl_cosim.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout ctrl sim test pytest signoff times pending crossings mismatch clean
+.PHONY: all netlists layout ctrl sim test pytest signoff junction times pending crossings mismatch clean
 
 all: netlists layout ctrl
 
@@ -60,6 +60,11 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# Preamp bandwidth of the sign-off run's extracted core with the drawn junctions of devices
+# whose drain and source share a net, which the extraction gives the net's whole Metal1
+junction:
+	$(PYTHON) scripts/junction_check.py
+
 times:
 	$(PYTHON) scripts/bench_times.py build/signoff/notch_stripe
 
@@ -67,7 +72,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: all pytest signoff times pending
+test: all pytest signoff junction times pending
 
 # Records outside CI: each block's shortest bench at the crossings, and convert with mismatch
 SWEEP_JOBS    ?= 2

@@ -89,3 +89,23 @@ stay off with either connection. This change needs the schematic and the layout 
 preamp, a stability bench that tells the neutralisers from the triode devices when it cuts
 the gates on the outputs, and new runs of the noise, offset and conversion benches. It has
 not been done. The bandwidth is therefore still short of 2 MHz at tt and ss_hot.
+
+Check with the drawn junctions
+------------------------------
+
+The false junction comes from the sign-off command's extraction, not from the layout, so it
+stays open in ``signoff/pending`` as a tool item. ``make junction`` (``scripts/junction_check.py``)
+stands in for the bandwidth. After ``signoff run signoff/notch_stripe.toml`` it takes each
+corner's netlist of the stability bench, gives every device whose drain and source share a net
+the drawn area and perimeter of its other terminal, and runs ``scripts/stab_bench.py`` on that
+copy. The bench fails outside 2 to 3 MHz. The copy of the other terminal can count a shared
+strip twice, so it errs towards more capacitance. On the stability runs of commit 7a33cfb
+(``signoff sim signoff/notch_stripe.toml stab``, extracted) it gives:
+
+=======  ==============  ======================
+Corner   bw_hz as run    bw_hz, drawn junctions
+=======  ==============  ======================
+tt       1.78 MHz        2.30 MHz
+ss_hot   1.52 MHz        2.01 MHz
+ss_cold  2.01 MHz        2.63 MHz
+=======  ==============  ======================
