@@ -150,8 +150,10 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
      - The project's row ``fullscale`` (``benches/fullscale.sp``): one column with a bench
        pixel through a whole line with a bright step of 1000.5 LSB, the code from the clock
        edges of its two decisions, at 85 C at every corner. A schematic run at tt gave
-       0.06 LSB. With the drawn column the CI run gives 7.0 to 8.6 LSB over the five corners,
-       which ``signoff/pending`` lists.
+       0.06 LSB. The first drawn column read 7.0 to 8.6 LSB, because the signal coupled onto
+       the floating PR (design note "Column: full-scale gain of the drawn column"). The
+       restacked capacitors read 0.06 LSB at tt and 0.40 LSB at ff_cold (``signoff sim
+       signoff/notch_stripe.toml fullscale``, extracted).
    * - T2
      - With AVDD 1.32 V and DVDD 1.08 V at ff and 85 C the latch's first stage fell only to
        0.6 V, and the PMOS set devices of the second stage never set it for +-2 mV.
@@ -228,9 +230,11 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
      - risks noise
      - The ramp-to-output bandwidth is set by the preamp's own output capacitance, with
        neutralising devices that cancel the pair's gate-drain feedback onto XP and XN.
-     - stab bench prints ``bw_hz`` at every corner: 2.13 to 2.79 MHz on the schematic, but
-       1.22 to 1.63 MHz with the drawn output wiring (CI run), which ``signoff/pending``
-       lists; noise bench at every corner.
+     - stab bench prints ``bw_hz`` at every corner: 2.13 to 2.79 MHz on the schematic and
+       1.52 (ss_hot) to 2.03 MHz (ff_cold) on the extracted column, whose extraction gives
+       the neutralisers the outputs' whole Metal1 as a junction. ``make junction`` reruns the
+       bench with the drawn junctions (2.01 MHz at ss_hot, 2.30 MHz at tt), and
+       ``signoff/pending`` keeps the row as a tool item; noise bench at every corner.
    * - T12
      - Without CX, XN holds about half of XP's capacitance once PR floats.
      - risks codes rows
