@@ -6,7 +6,7 @@
 
 * set the line timing
 * Rising clock edge k comes at t0 + k tclk. PHR falls at edge 5 and PHAZ at edge 7, as at
-* edges 42 and 44 of a line.
+* edges 40 and 42 of a line.
 .param tclk=40n t0=20n tedge=1n tout=0.3n
 .param tphr={t0+5*tclk+tout} tphaz={t0+7*tclk+tout}
 .param tlow={t0+9*tclk+tclk/2}

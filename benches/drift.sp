@@ -20,10 +20,10 @@ vbus bus_s 0 pwl(0 1.6 2.7u 1.6 2.701u 1.598 3.5u 1.598 3.501u 1.6
 + {tbright} 1.6 {tbright+1n} 1.1 {tback} 1.1 {tback+1n} 1.6)
 rbus bus_s ch 40k
 
-* phases from DVDD logic: PHR falls at edge 42, PHAZ at edge 44, PHS stays high;
+* phases from DVDD logic: PHR falls at edge 40, PHAZ at edge 42, PHS stays high;
 * PHAZ reaches the preamp through two level shifters, one behind an inverter for the dummies
-vphr phr_s 0 pwl(0 {vdd} {t0+42*tclk} {vdd} {t0+42*tclk+1n} 0)
-vphaz phaz_s 0 pwl(0 {vdd} {t0+44*tclk} {vdd} {t0+44*tclk+1n} 0)
+vphr phr_s 0 pwl(0 {vdd} {t0+40*tclk} {vdd} {t0+40*tclk+1n} 0)
+vphaz phaz_s 0 pwl(0 {vdd} {t0+42*tclk} {vdd} {t0+42*tclk+1n} 0)
 vphs phs dvdd 0
 rphr phr_s phr 1k
 rphaz phaz_s phazr 1k

@@ -4,11 +4,11 @@
 .include benches/pixel.sp
 
 * line timing
-* Rising clock edge k comes at t0 + k tclk, and the phases follow it by tout. PHR falls at edge 42
-* and PHAZ at edge 44, the offset conversion counts edges 45 to 92, the pixel steps at edge 94, and
+* Rising clock edge k comes at t0 + k tclk, and the phases follow it by tout. PHR falls at edge 40
+* and PHAZ at edge 42, the offset conversion counts edges 45 to 92, the pixel steps at edge 94, and
 * the signal conversion counts edges 118 to 1189.
 .param tclk=40n t0=200n tedge=1n tout=0.3n lsb={0.5/1024}
-.param tphr={t0+42*tclk+tout} tphaz={t0+44*tclk+tout}
+.param tphr={t0+40*tclk+tout} tphaz={t0+42*tclk+tout}
 .param toff={t0+45*tclk} txfer={t0+93*tclk} tstep={t0+94*tclk} tsig={t0+118*tclk}
 .param tend={t0+1190*tclk}
 

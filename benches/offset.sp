@@ -5,7 +5,7 @@
 
 * set the line timing
 * Rising clock edge k comes at t0 + k tclk, and the controller's outputs follow it by tout. PHR
-* falls at edge 5 and PHAZ at edge 7, as at edges 42 and 44 of a line, and the ramp holds its
+* falls at edge 5 and PHAZ at edge 7, as at edges 40 and 42 of a line, and the ramp holds its
 * start for eight clocks while the preamp, whose output pole lies near 1 MHz, settles from the step.
 .param tclk=40n t0=20n tedge=1n tout=0.3n
 .param tphr={t0+5*tclk+tout} tphaz={t0+7*tclk+tout} trun={t0+15*tclk} tstop={t0+39*tclk}

@@ -34,7 +34,7 @@ xcal COLCAL GCAL VDDH VSS ns_pixel
 
 * select and phase logic: state 0, then state 4 (SELH2 and SELH5) from 40 ns.
 * PHS and PHR start high because the operating point does not converge with PS and
-* PR floating behind open switches; PHR falls as at edge 42 of a line.
+* PR floating behind open switches; PHR falls as at edge 40 of a line.
 vsel1 SEL1S 0 pwl(0 {vdd} 40n {vdd} 41n 0)
 vsel2 SEL2S 0 pwl(0 0 40n 0 41n {vdd})
 vsel3 SEL3S 0 0
@@ -83,7 +83,7 @@ rramp RAMPS RAMP 1k
 rvref VREFS VREF 1k
 
 * bias, clock and auto-zero phases of the columns
-* PHAZ falls two clocks after PHR, as at edge 44 of a line, so XP and XN float on their
+* PHAZ falls two clocks after PHR, as at edge 42 of a line, so XP and XN float on their
 * auto-zero levels through both steps. It reaches the preamps through two level shifters,
 * one of them behind a kit inverter for the dummies' phase.
 vavdd AVDD 0 {avdd}

@@ -26,8 +26,11 @@ module ns_ctrl #(
 
     // Count line edges from the one that samples line_start
     localparam int PHASE_ON      = 4;
-    localparam int PHR_OFF       = 42;
-    localparam int PHAZ_OFF      = 44;
+    // The release comes three edges ahead of count 0, so the preamp has 120 ns to leave its
+    // auto-zero state and a channel with a few millivolts of latch and preamp offset does not
+    // read count 0 as tripped.
+    localparam int PHR_OFF       = 40;
+    localparam int PHAZ_OFF      = 42;
     localparam int OFFSET_FIRST  = 45;
     localparam int OFFSET_CLOCKS = 48;
     localparam int OFFSET_LAST   = OFFSET_FIRST + OFFSET_CLOCKS - 1;
@@ -130,7 +133,7 @@ module ns_ctrl #(
             phaz     <= position_next >= PHASE_ON && position_next < PHAZ_OFF;
             phr      <= position_next >= PHASE_ON && position_next < PHR_OFF;
             phs      <= position_next >= PHASE_ON && position_next < PHS_OFF;
-            ramp_rst <= position_next == PHAZ_OFF
+            ramp_rst <= (position_next >= PHAZ_OFF && position_next < OFFSET_FIRST)
                       || (position_next > OFFSET_LAST && position_next < SIGNAL_FIRST);
             ramp_run <= offset_window || signal_window;
         end

@@ -12,7 +12,7 @@ from line_meas import LSB, MeasurementError  # noqa: E402
 NAMES = ["ch", "cmp", "clk", "phaz", "ramp"]
 
 # clock edges, counted from the one that PHAZ follows
-RELEASE_EDGE = 44
+RELEASE_EDGE = 42
 OFFSET_FIRST = 45
 TRANSFER_EDGE = 93
 SIGNAL_FIRST = 118

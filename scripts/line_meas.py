@@ -6,10 +6,11 @@ import numpy as np
 
 LSB = 0.5 / 1024
 TCLK = 40e-9
-# edges from the release (PHAZ falls at edge 44) to the ramp's return (edge 93) and to the start
-# of the signal conversion (edge 118)
-RELEASE_TO_TRANSFER = 49 * TCLK
-RELEASE_TO_SIGNAL = 74 * TCLK
+# edges from the release (PHAZ falls at edge 42) to count 0 (edge 45), to the ramp's return
+# (edge 93) and to the start of the signal conversion (edge 118)
+RELEASE_TO_COUNT = 3 * TCLK
+RELEASE_TO_TRANSFER = 51 * TCLK
+RELEASE_TO_SIGNAL = 76 * TCLK
 
 # ngspice may put its own text ahead of a $display line, so the patterns are searched
 CTRL_CODE = re.compile(
@@ -106,12 +107,20 @@ def line_errors(wave, codes):
     for column in range(6):
         code, uflow, oflow, state = codes[column]
         if uflow or oflow:
-            raise MeasurementError(f"column {column} is flagged (uflow {uflow}, oflow {oflow})")
+            # name the bus step, mid offset conversion to the signal conversion's pedestal,
+            # so that a flag on a step outside the window reads as such
+            bus = wave[f"col{column}"]
+            step = (value_at(time, bus, t_release + RELEASE_TO_COUNT + 24 * TCLK)
+                    - value_at(time, bus, t_signal + 24 * TCLK)) / LSB
+            raise MeasurementError(f"column {column} is flagged (uflow {uflow}, oflow {oflow}) "
+                                   f"with a bus step of {step:.2f} LSB")
         channel = channel_of_column(column, state)
         cmp = wave[f"cmp{channel}"]
         level = 0.5 * float(np.max(cmp))
-        # skip the decision of edge 44, still in auto-zero, which can toggle CMP at the release
-        t_offset = crossing(time, cmp, level, rising=True, start=t_release + TCLK - 2e-9)
+        # skip the decisions of edges 43 and 44, which the controller ignores and which can
+        # toggle CMP while the preamp leaves its auto-zero state
+        t_offset = crossing(time, cmp, level, rising=True,
+                            start=t_release + RELEASE_TO_COUNT - 2e-9)
         if t_offset is None or t_offset > t_transfer:
             raise MeasurementError(f"channel {channel} never decides in the offset conversion")
         t_decision = crossing(time, cmp, level, rising=True, start=t_signal)

@@ -108,8 +108,9 @@ def test_cosim_wrapper(tmp_path):
     # Output samples: (name, node, line, edge after which it is read)
     samples = [
         ("phaz_10", "phaz", 0, 10), ("phr_10", "phr", 0, 10), ("phs_10", "phs", 0, 10),
-        ("phr_43", "phr", 0, 43), ("phaz_43", "phaz", 0, 43), ("phaz_44", "phaz", 0, 44),
-        ("ramp_rst_44", "ramp_rst", 0, 44), ("ramp_run_60", "ramp_run", 0, 60),
+        ("phr_41", "phr", 0, 41), ("phaz_41", "phaz", 0, 41), ("phaz_42", "phaz", 0, 42),
+        ("ramp_rst_42", "ramp_rst", 0, 42), ("ramp_rst_44", "ramp_rst", 0, 44),
+        ("ramp_run_44", "ramp_run", 0, 44), ("ramp_run_60", "ramp_run", 0, 60),
         ("ramp_rst_60", "ramp_rst", 0, 60), ("phs_286", "phs", 0, 286),
     ]
     samples += [(f"sel{k}_reset", f"sel{k}", 0, -1) for k in range(1, 6)]
@@ -156,8 +157,9 @@ tran 1n {stop:.1f}n
     high = {name: figures[name] > VDD / 2 for name, *_ in samples if name in figures}
     assert len(high) == len(samples), f"missing measures: {set(n for n, *_ in samples) - set(high)}"
     expected_high = {
-        "phaz_10": True, "phr_10": True, "phs_10": True, "phr_43": False, "phaz_43": True,
-        "phaz_44": False, "ramp_rst_44": True, "ramp_run_60": True, "ramp_rst_60": False,
+        "phaz_10": True, "phr_10": True, "phs_10": True, "phr_41": False, "phaz_41": True,
+        "phaz_42": False, "ramp_rst_42": True,
+        "ramp_rst_44": True, "ramp_run_44": False, "ramp_run_60": True, "ramp_rst_60": False,
         "phs_286": False,
     }
     # Identity after reset, line 0 in state 1 and line 1 in state 3

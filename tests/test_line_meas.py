@@ -66,7 +66,7 @@ def synthetic_line(steps, state, trip_extra_lsb):
     time = np.arange(0, 10e-6, 0.5e-9)
     wave = {"time": time}
     t_release = 2e-6
-    t_step = t_release + 49 * TCLK
+    t_step = t_release + line_meas.RELEASE_TO_TRANSFER
     t_signal = t_release + line_meas.RELEASE_TO_SIGNAL
     wave["phaz"] = np.where((time > 0.3e-6) & (time < t_release), 1.2, 0.0)
     for column in range(6):
@@ -105,7 +105,17 @@ def test_line_errors_flagged_channel_fails():
     wave, _ = synthetic_line(steps, state=0, trip_extra_lsb=0.0)
     codes = {c: (20, 0, 0, 0) for c in range(6)}
     codes[2] = (0, 1, 0, 0)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="bus step of 20.50 LSB"):
+        line_meas.line_errors(wave, codes)
+
+
+def test_line_errors_flag_names_a_negative_step():
+    # a bus that rises by 2.6 LSB converts to 0 with uflow, and the message says so
+    steps = [20.5, 20.5, -2.6, 20.5, 20.5, 20.5]
+    wave, _ = synthetic_line(steps, state=0, trip_extra_lsb=0.0)
+    codes = {c: (20, 0, 0, 0) for c in range(6)}
+    codes[2] = (0, 1, 0, 0)
+    with pytest.raises(MeasurementError, match="bus step of -2.60 LSB"):
         line_meas.line_errors(wave, codes)
 
 
@@ -195,12 +205,13 @@ def test_line_errors_without_offset_decision_fails():
 
 
 def test_line_errors_skip_the_auto_zero_decision_at_the_release():
-    # CMP toggles high just after PHAZ falls (the decision of edge 44) and low a clock later
+    # CMP toggles high after the decisions of edges 43 and 44, which come before count 0
     steps = [30.5] * 6
     wave, _ = synthetic_line(steps, state=0, trip_extra_lsb=0.0)
     time = wave["time"]
     t_release = line_meas.release_time(wave)
-    spike = (time > t_release + 6e-9) & (time < t_release + 44e-9)
+    spike = (((time > t_release + 6e-9) & (time < t_release + 30e-9))
+             | ((time > t_release + TCLK + 6e-9) & (time < t_release + 2 * TCLK + 4e-9)))
     for channel in range(6):
         wave[f"cmp{channel}"] = np.where(spike, 1.2, wave[f"cmp{channel}"])
         wave[f"col{channel}"] = wave[f"col{channel}"] - np.where(spike, 1.0 * LSB, 0.0)

@@ -22,3 +22,19 @@ block. With it no channel is flagged at any of the five corners in the CI run's 
 tail current raised to 4.1 uA through the bias mirror moved the auto-zero level to 0.77 V at
 tt, leaving 15 mV of tail headroom (9 mV at ss_cold), and lowered the bandwidth from RAMP to
 1.39 MHz, so it was reverted.
+
+With mismatch
+-------------
+
+The third draw of ``make mismatch`` (tt, fixed seed 3) flagged column 0 with uflow. Its
+channel's CMP, high through the auto-zero as on every channel, fell only at edge 46, so count
+0 was captured as tripped. The other channels fell at edge 45. A few millivolts of latch and
+preamp offset in that draw were enough to hold the decision of edge 45, one clock after the
+release, against the part of the 24 LSB step that the preamp had followed by then.
+
+The release now comes three edges ahead of count 0: PHR falls at edge 40 and PHAZ at edge 42,
+and ramp_rst holds the ramp at its start from edge 42 to edge 45. Count 0 is then decided
+120 ns after the release, and the measurements start their search for the offset decision at
+edge 45 as before. In the same draw the bus of column 0 rose by 2.6 LSB instead of stepping
+down, because the bench pixels carry mismatch as well, so that column still converts to 0 with
+uflow. That flag is correct, and ``convert_post`` now names the bus step in its message.

@@ -38,10 +38,10 @@ Edges are the rising clock edges counted from the one that samples ``line_start`
 Output          Rises at edge                Falls at edge
 =============== ============================ ===========================================
 sel1 to sel5    0 (the line's state)         held until the next line starts
-phaz            4                            44
-phr             4                            42
+phaz            4                            42
+phr             4                            40
 phs             4                            118 + N (246 with N = 128)
-ramp_rst        44 and 93                    45 and 118
+ramp_rst        42 and 93                    45 and 118
 ramp_run        45 and 118                   93 and 118 + N
 dvalid          120 + N (248)                126 + N (254)
 =============== ============================ ===========================================
@@ -59,8 +59,8 @@ Count k belongs to the decision that the latch takes at edge 45 + k in the offse
 (k = 0 to 47) and at edge 118 + k in the signal conversion (k = 0 to N - 1). That decision
 reaches the controller one edge later, so ``cmp`` is sampled at edges 46 + k and 119 + k. A
 channel captures the Gray count of the first edge at which its ``cmp`` is sampled high, and
-``cmp`` is ignored outside these edges. Sampling at edge 45 would read the decision of edge
-44, taken while the preamp was still in auto-zero, and flag a random half of the channels. A
+``cmp`` is ignored outside these edges. The release comes three edges ahead of count 0, so the
+preamp has 120 ns to leave its auto-zero state before the decision of edge 45. A
 channel that never trips holds the last count of the window. At edge 119 + N the six
 results and the line's state move to the output buffer.
 

@@ -11,6 +11,8 @@ module ns_ctrl_tb_slice #(
 );
 
     localparam int PEDESTAL      = 24;
+    localparam int PHR_OFF       = 40;
+    localparam int PHAZ_OFF      = 42;
     localparam int OFFSET_FIRST  = 45;
     localparam int OFFSET_CLOCKS = 48;
     localparam int SIGNAL_FIRST  = 118;
@@ -315,10 +317,10 @@ module ns_ctrl_tb_slice #(
         for (int e = 0; e <= LINE_LAST + 8; e++) begin
             if (e > 0)
                 @(negedge clk);
-            expect_that(phaz === (e >= 4 && e < 44), $sformatf("phaz %b after edge %0d", phaz, e));
-            expect_that(phr === (e >= 4 && e < 42), $sformatf("phr %b after edge %0d", phr, e));
+            expect_that(phaz === (e >= 4 && e < PHAZ_OFF), $sformatf("phaz %b after edge %0d", phaz, e));
+            expect_that(phr === (e >= 4 && e < PHR_OFF), $sformatf("phr %b after edge %0d", phr, e));
             expect_that(phs === (e >= 4 && e < PHS_OFF), $sformatf("phs %b after edge %0d", phs, e));
-            expect_that(ramp_rst === (e == 44 || (e >= OFFSET_FIRST + OFFSET_CLOCKS && e < SIGNAL_FIRST)),
+            expect_that(ramp_rst === ((e >= PHAZ_OFF && e < OFFSET_FIRST) || (e >= OFFSET_FIRST + OFFSET_CLOCKS && e < SIGNAL_FIRST)),
                         $sformatf("ramp_rst %b after edge %0d", ramp_rst, e));
             expect_that(ramp_run === ((e >= OFFSET_FIRST && e < OFFSET_FIRST + OFFSET_CLOCKS)
                                       || (e >= SIGNAL_FIRST && e < PHS_OFF)),
