@@ -137,7 +137,10 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
        auto-zero, and flagged every channel with uflow.
      - blocks codes rows
      - The capture windows trail the conversions by one edge, so count k holds the decision
-       of edge 45 + k or 118 + k.
+       of edge 45 + k or 118 + k. A mismatch draw at tt later held one channel's decision of
+       edge 45 high, one clock after the release, so PHR and PHAZ now fall at edges 40 and 42
+       and the preamp has three clocks to leave its auto-zero state (design note "Column:
+       count 0 decided before the preamp had moved").
      - convert bench at every corner (no flag, codes within 0.81 LSB in the CI run); the Icarus controller
        bench drives ``cmp`` one edge after each decision.
    * - T1
