@@ -41,12 +41,23 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "no layout in $@"; exit 1; }
 
-ctrl: build/ctrl/ns_ctrl_cosim.vvp
+ctrl: build/ctrl/ns_ctrl_cosim.vvp build/ctrl/ns_ctrl_cosim_112.vvp build/ctrl/ns_ctrl_io_112.sp
 
 # Icarus image that d_cosim loads
 build/ctrl/ns_ctrl_cosim.vvp: $(CTRL_SRC)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s ns_ctrl_cosim $(CTRL_SRC)
+
+# Image with a 112-clock signal conversion for the supply bench, whose codes lie near 64
+build/ctrl/ns_ctrl_cosim_112.vvp: $(CTRL_SRC)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s ns_ctrl_cosim -Pns_ctrl_cosim.SIGNAL_CLOCKS=112 $(CTRL_SRC)
+
+# Controller subcircuit that loads it, the same circuit as spice/ns_ctrl_io.sp
+build/ctrl/ns_ctrl_io_112.sp: spice/ns_ctrl_io.sp
+	@mkdir -p $(@D)
+	sed 's#build/ctrl/ns_ctrl_cosim\.vvp#build/ctrl/ns_ctrl_cosim_112.vvp#' $< > $@
+	@grep -q 'ns_ctrl_cosim_112\.vvp' $@ || { echo "no image path in $<"; rm -f $@; exit 1; }
 
 sim: all
 	$(PYTHON) scripts/make_sim.py

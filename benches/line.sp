@@ -3,13 +3,14 @@
 .include spice/ns_switch6.sp
 .include spice/ns_column.sp
 .include spice/ns_slice.sp
-.include spice/ns_ctrl_io.sp
 .include benches/pixel.sp
 .include sg13g2_stdcell.spice
 
 * line timing
-.param tclk=40n tedge=1n t0=180n lsb={0.5/1024} tline={288*tclk}
-.param trel={44*tclk} toff={45*tclk} txfer={93*tclk} tsig={118*tclk} tend={286*tclk}
+* The bench sets signal_clocks to the signal conversion of the controller image it includes.
+.param tclk=40n tedge=1n t0=180n lsb={0.5/1024} tline={(signal_clocks+120)*tclk}
+.param trel={44*tclk} toff={45*tclk} txfer={93*tclk} tsig={118*tclk}
+.param tend={(signal_clocks+118)*tclk}
 
 * levels; the gate levels are found from the calibration pixel before the transient
 * The bench sets vbus_reset, step0 to step5 (bus steps in LSB), dcs_on, a_avdd and a_dvdd.
@@ -49,12 +50,12 @@ rdcs dcs_s dcs_en 1k
 vraw raw 0 0
 
 * ramp, every line: VREF through auto-zero, 24 LSB below it at count 0, 1 LSB per clock for
-* 168 clocks, so that codes 0 to 127 convert with up to 16 LSB of offset
+* the signal conversion, so that with 168 clocks codes 0 to 127 convert with up to 16 LSB of offset
 * The ramp steps to its start 8 to 18 ns after PHAZ falls, once the auto-zero switches are open.
 * Count 0 is decided at the next edge, so a later step leaves the preamp too little time.
 vramp ramp_s 0 pwl(0 {vref} {trel+8n} {vref} {trel+18n} {vref-24*lsb} {toff} {vref-24*lsb}
 + {txfer} {vref+24*lsb} {txfer+10n} {vref-24*lsb} {tsig} {vref-24*lsb}
-+ {tend} {vref+144*lsb} {tend+10n} {vref} {tline} {vref}) td={t0} r=0
++ {tend} {vref+(signal_clocks-24)*lsb} {tend+10n} {vref} {tline} {vref}) td={t0} r=0
 rramp ramp_s ramp 500
 vvref vref_s 0 {vref}
 rvref vref_s vref 1k

@@ -4,6 +4,10 @@
 .param vbus_reset=1.5
 .param step0=52.5 step1=52.5 step2=52.5 step3=52.5 step4=52.5 step5=52.5
 .param dcs_on=1 a_avdd=0 a_dvdd=0
+
+* controller with the 168-clock signal conversion
+.param signal_clocks=168
+.include spice/ns_ctrl_io.sp
 .include benches/line.sp
 
 .control

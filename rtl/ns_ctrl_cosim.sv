@@ -2,7 +2,11 @@
 
 `timescale 1ns / 1ps
 
-module ns_ctrl_cosim (
+module ns_ctrl_cosim #(
+    // Transistor benches run a 168-clock signal conversion: pedestal, offset margin and the
+    // 128-code window. A bench whose codes lie lower may build a shorter image with -P.
+    parameter int SIGNAL_CLOCKS = 168
+) (
     input  logic [10:0] inputs,
     output logic [9:0]  outputs
 );
@@ -26,8 +30,7 @@ module ns_ctrl_cosim (
     // reach the slice as phases and selects high, the reset state in which no plate floats
     assign outputs = ~{phaz, phr, phs, sel[1], sel[2], sel[3], sel[4], sel[5], ramp_rst, ramp_run};
 
-    // Transistor benches run a 168-clock signal conversion: pedestal, offset margin and the 128-code window
-    ns_ctrl #(.SIGNAL_CLOCKS(168)) core (
+    ns_ctrl #(.SIGNAL_CLOCKS(SIGNAL_CLOCKS)) core (
         .clk, .rst_n, .line_start, .dcs_en, .cmp, .raw,
         .phaz, .phr, .phs, .sel, .ramp_rst, .ramp_run,
         .dout, .dcol, .dvalid, .uflow, .oflow

@@ -17,10 +17,10 @@ CODE = re.compile(r"ns_ctrl: col (\d) code (\d+) uflow (\d) oflow (\d) state (\d
 LINE = re.compile(r"ns_ctrl: line state (\d)")
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
-# Line timing of the 168-clock signal conversion, in rising edges from the edge that samples line_start
+# Line timing in rising edges from the edge that samples line_start
 PERIOD_NS = 40.0
 FIRST_EDGE_NS = 100.0
-LINE_EDGES = 288
+SIGNAL_FIRST = 118
 PEDESTAL = 24
 VDD = 1.2
 
@@ -46,8 +46,12 @@ def channel_of(state, column):
     return 2 * output_index + column % 2
 
 
-def edge_time(line, edge):
-    return FIRST_EDGE_NS + (LINE_EDGES * line + edge) * PERIOD_NS
+def line_edges(signal_clocks):
+    return SIGNAL_FIRST + signal_clocks + 2
+
+
+def edge_time(line, edge, signal_clocks=168):
+    return FIRST_EDGE_NS + (line_edges(signal_clocks) * line + edge) * PERIOD_NS
 
 
 def test_channel_of_is_a_permutation_per_state():
@@ -79,52 +83,63 @@ def test_controller_bench(tmp_path):
     assert result.returncode == 0
 
 
-def cmp_source(channel, offset_trip, signal_trip, lines):
+def cmp_source(channel, offset_trip, signal_trip, lines, signal_clocks):
     """PWL source of one comparator, high from its trip count to the end of each conversion."""
     points = [(0.0, 0.0)]
+    last_edge = line_edges(signal_clocks) - 1
     for line in range(lines):
-        for first, trip, last in ((45, offset_trip, 100), (118, signal_trip, 287)):
-            rise = edge_time(line, first + trip) + PERIOD_NS / 2
-            fall = edge_time(line, last) + PERIOD_NS / 2
+        for first, trip, last in ((45, offset_trip, 100), (SIGNAL_FIRST, signal_trip, last_edge)):
+            rise = edge_time(line, first + trip, signal_clocks) + PERIOD_NS / 2
+            fall = edge_time(line, last, signal_clocks) + PERIOD_NS / 2
             points += [(rise, 0.0), (rise + 1.0, VDD), (fall, VDD), (fall + 1.0, 0.0)]
     values = " ".join(f"{time:.1f}n {volts}" for time, volts in points)
     return f"vcmp{channel} cmp{channel} 0 pwl({values})"
 
 
-def test_cosim_wrapper(tmp_path):
+# The default image of the line benches, and the supply bench's image built with -P as make does
+# The ids stay lower case, because ngspice lowers the image path in the deck it reads.
+@pytest.mark.parametrize("signal_clocks", [None, 112], ids=["default", "short"])
+def test_cosim_wrapper(tmp_path, signal_clocks):
     image = tmp_path / "ns_ctrl_cosim.vvp"
-    compiled = run([tool("iverilog"), "-g2012", "-o", image, "-s", "ns_ctrl_cosim", CONTROLLER,
-                    WRAPPER], ROOT)
+    override = [] if signal_clocks is None else [f"-Pns_ctrl_cosim.SIGNAL_CLOCKS={signal_clocks}"]
+    compiled = run([tool("iverilog"), "-g2012", "-o", image, "-s", "ns_ctrl_cosim", *override,
+                    CONTROLLER, WRAPPER], ROOT)
     print(compiled.stdout, compiled.stderr)
     assert compiled.returncode == 0, "the wrapper does not compile"
+    signal_clocks = signal_clocks or 168
+    phs_off = SIGNAL_FIRST + signal_clocks
+
+    def at(line, edge):
+        return edge_time(line, edge, signal_clocks)
 
     # Unequal values per channel, so that a swapped bit or a wrong restore shows, and both ends
     # of the window with an offset of 12 LSB
     offsets = [-3, 5, 0, -8, 12, -10]
-    values = [10, 25, 37, 51, 127, 0]
-    cmp_lines = [cmp_source(ch, PEDESTAL + offsets[ch], PEDESTAL + offsets[ch] + values[ch], 2)
-                 for ch in range(6)]
+    values = [10, 25, 37, 51, signal_clocks - PEDESTAL - 17, 0]
+    cmp_lines = [cmp_source(ch, PEDESTAL + offsets[ch], PEDESTAL + offsets[ch] + values[ch], 2,
+                            signal_clocks) for ch in range(6)]
 
     # Output samples: (name, node, line, edge after which it is read)
     samples = [
         ("phaz_10", "phaz", 0, 10), ("phr_10", "phr", 0, 10), ("phs_10", "phs", 0, 10),
         ("phr_43", "phr", 0, 43), ("phaz_43", "phaz", 0, 43), ("phaz_44", "phaz", 0, 44),
         ("ramp_rst_44", "ramp_rst", 0, 44), ("ramp_run_60", "ramp_run", 0, 60),
-        ("ramp_rst_60", "ramp_rst", 0, 60), ("phs_286", "phs", 0, 286),
+        ("ramp_rst_60", "ramp_rst", 0, 60), ("phs_last", "phs", 0, phs_off - 1),
+        ("phs_off", "phs", 0, phs_off),
     ]
     samples += [(f"sel{k}_reset", f"sel{k}", 0, -1) for k in range(1, 6)]
     samples += [(f"sel{k}_l0", f"sel{k}", 0, 10) for k in range(1, 6)]
     samples += [(f"sel{k}_l1", f"sel{k}", 1, 10) for k in range(1, 6)]
-    measures = [f"meas tran {name} find v({node}) at={edge_time(line, edge) + PERIOD_NS / 2:.1f}n"
+    measures = [f"meas tran {name} find v({node}) at={at(line, edge) + PERIOD_NS / 2:.1f}n"
                 for name, node, line, edge in samples]
-    stop = edge_time(1, LINE_EDGES + 8)
+    stop = at(1, line_edges(signal_clocks) + 8)
 
     deck = f"""* ns_ctrl_cosim port order and log lines
 vclk clk 0 pulse(0 {VDD} 19.5n 0.2n 0.2n 19.8n 40n)
 vrst rstn 0 pwl(0 {VDD} 10n {VDD} 10.2n 0 50n 0 50.2n {VDD})
 vline line_start 0 pwl(0 0 90n 0 90.2n {VDD} 130n {VDD} 130.2n 0
-+ {edge_time(1, 0) - 10:.1f}n 0 {edge_time(1, 0) - 9.8:.1f}n {VDD}
-+ {edge_time(1, 0) + 30:.1f}n {VDD} {edge_time(1, 0) + 30.2:.1f}n 0)
++ {at(1, 0) - 10:.1f}n 0 {at(1, 0) - 9.8:.1f}n {VDD}
++ {at(1, 0) + 30:.1f}n {VDD} {at(1, 0) + 30.2:.1f}n 0)
 vdcs dcs_en 0 {VDD}
 vraw raw 0 0
 {chr(10).join(cmp_lines)}
@@ -158,7 +173,7 @@ tran 1n {stop:.1f}n
     expected_high = {
         "phaz_10": True, "phr_10": True, "phs_10": True, "phr_43": False, "phaz_43": True,
         "phaz_44": False, "ramp_rst_44": True, "ramp_run_60": True, "ramp_rst_60": False,
-        "phs_286": False,
+        "phs_last": True, "phs_off": False,
     }
     # Identity after reset, line 0 in state 1 and line 1 in state 3
     expected_high.update({f"sel{k}_reset": k in (1, 4) for k in range(1, 6)})

@@ -25,8 +25,9 @@ dvalid, uflow, oflow         out   code strobe and range flags
 ============================ ===== =====================================================
 
 The parameter ``SIGNAL_CLOCKS`` (N below) sets the signal conversion. It is 1072 in the
-product and 128 in the transistor benches. Every output comes from a flip-flop that the
-reset clears, and ``dout[10]`` is always 0 because codes are clamped to 1023.
+product, 168 in the convert and power benches and 112 in the supply bench. Every output comes
+from a flip-flop that the reset clears, and ``dout[10]`` is always 0 because codes are clamped
+to 1023.
 
 Line timing
 -----------
@@ -121,8 +122,13 @@ cells, of which 294 are flip-flops.
 Co-simulation in ngspice
 ------------------------
 
-``rtl/ns_ctrl_cosim.sv`` wraps ns_ctrl with the 128-clock window for d_cosim under Icarus.
-``make ctrl`` builds ``build/ctrl/ns_ctrl_cosim.vvp``. d_cosim maps the first node of an
+``rtl/ns_ctrl_cosim.sv`` wraps ns_ctrl for d_cosim under Icarus.
+``make ctrl`` builds ``build/ctrl/ns_ctrl_cosim.vvp``, with the 168-clock signal conversion that
+the convert and power benches use. It also builds ``build/ctrl/ns_ctrl_cosim_112.vvp`` with the
+wrapper's ``SIGNAL_CLOCKS`` set to 112, and ``build/ctrl/ns_ctrl_io_112.sp``, a copy of
+``spice/ns_ctrl_io.sp`` that loads it. The supply bench converts codes near 64 and uses this
+shorter line of 232 clocks. A bench that includes ``benches/line.sp`` sets ``signal_clocks`` to
+the image it includes. d_cosim maps the first node of an
 instance's vector to its top bit, so the nodes go in this order:
 
 ======= ===================================================================
@@ -166,10 +172,10 @@ Tests
 
 ``tests/test_ctrl_rtl.py`` runs the testbench ``tests/rtl/ns_ctrl_tb.sv`` under Icarus,
 and then the wrapper in a plain ngspice deck with ideal bridges, where it checks the port
-order, the phases and the twelve log lines of two lines. The testbench runs a
-1072-clock and a 128-clock controller with a model of the switch matrix and comparators
-that trip at chosen counts. Its cases are listed below, and it ends with the line
-``N passed, M failed``.
+order, the phases and the twelve log lines of two lines, once with the default image and once
+with the supply bench's 112-clock image. The testbench runs a 1072-clock and a 168-clock
+controller with a model of the switch matrix and comparators that trip at chosen counts. Its
+cases are listed below, and it ends with the line ``N passed, M failed``.
 
 ======================================== ==============================================
 Case                                     Checked
