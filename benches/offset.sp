@@ -88,14 +88,26 @@ meas dc vg_bus when v(colcal)=$&vbus
 alterparam vg = $&vg_bus
 reset
 
-* run the release and the ramp
+* run the release and the ramp up to CMP's first rise after the hold
 * Limit the step to 0.2 ns. Longer Gear steps damp the latch's regeneration near the threshold
-* and move the trip by one or two clocks.
+* and move the trip by one or two clocks. The stop level of 0.5 V lies inside CMP's swing at
+* every DVDD, and 640 ns is half a clock after the hold's last edge.
 save v(ramp) v(xcol.xp) v(xcol.xn) v(phazh) v(clki) v(cmp)
+stop when time > 640n when v(cmp) > 0.5
 tran 0.5n 1.7u 0 0.2n
 
-* write the run on a 0.5 ns grid
-linearize
+* go on for four clocks after the trip, so that a latch that toggles or falls back shows
+* A sample that never trips has run to the end of the window and fails in the post script.
+let t_halt = time[length(time)-1]
+if t_halt < 1.69u
+  let t_end = t_halt + 160n
+  delete all
+  stop when time > $&t_end
+  resume
+end
+
+* write the run at its own time points
+* linearize would fill the rest of the window after an early stop.
 wrdata offset.txt v(ramp) v(xcol.xp) v(xcol.xn) v(phazh) v(clki) v(cmp)
 rusage time
 .endc

@@ -19,6 +19,11 @@ HOLD = 8
 # and the ramp has not yet stepped
 SETTLED = 18e-9
 
+# auto-zero level read this long before PHAZH's mid-swing
+# The level shifter's edge reaches RAMP and XP about 2 ns ahead of the mid-swing, so a reading
+# 2 ns ahead depended on the time points of the run by up to 0.1 mV.
+BEFORE = 3e-9
+
 
 def read_run(path):
     wave = line_meas.read_wrdata(path, NAMES)
@@ -58,7 +63,7 @@ def measure(wave):
     period = float(np.median(np.diff(edges)))
 
     # find the ideal trip level: the ramp as the auto-zero left it
-    ideal = line_meas.value_at(time, ramp, t_release - 2e-9)
+    ideal = line_meas.value_at(time, ramp, t_release - BEFORE)
 
     # find the decision at the ramp's start, after the preamp has settled from the step
     later = edges[edges > t_release]
@@ -100,7 +105,7 @@ def measure(wave):
     # The gain is taken a few clocks after the ramp step, once the bus has recovered from the
     # step that reaches it through CR and CS.
     diff = wave["xp"] - wave["xn"]
-    before = t_release - 2e-9
+    before = t_release - BEFORE
     settled = t_release + SETTLED
     stepped = max(min(t_release + 6 * period, edge - period), t_release + period) + SETTLED
     d_settled = line_meas.value_at(time, diff, settled)

@@ -41,13 +41,15 @@ def ramp_at(time):
     return np.where(time < T_RUN, stepped, rising)
 
 
-def synthetic_run(vos, release=0.5e-3, high_in_auto_zero=True, toggles=0):
+def synthetic_run(vos, release=0.5e-3, high_in_auto_zero=True, toggles=0, kick=0.0):
     """A run whose comparator decides at each clock edge whether RAMP exceeds VREF + vos.
 
-    With toggles, the decisions after the first trip alternate that many more times.
+    With toggles, the decisions after the first trip alternate that many more times. A kick moves
+    RAMP and XP from 2.2 ns before the release to 10 ns after it, as the level shifter's edge does.
     """
     time = np.arange(0, T_STOP + 3 * TCLK, 0.5e-9)
-    ramp = ramp_at(time)
+    ramp = ramp_at(time) - np.where((time >= T_RELEASE - 2.2e-9) & (time < T_RELEASE + 10e-9),
+                                    kick, 0.0)
     clk = np.where(((time - T0) % TCLK < TCLK / 2) & (time >= T0), VDD, 0.0)
     phaz = np.where(time < T_RELEASE, VDD, 0.0)
 
@@ -100,6 +102,62 @@ def test_offset_within_half_a_clock_step(tmp_path, vos):
     found = figures(result.stdout)
     step = (BELOW + ABOVE) * TCLK / (T_STOP - T_RUN)
     assert found["vos_mv"] == pytest.approx(vos * 1e3, abs=0.5 * step * 1e3 + 1e-4)
+
+
+def stopped_after_trip(time, vectors, clocks=4):
+    """The run as the bench writes it: uneven time points, ending some clocks after CMP first rises."""
+    cmp = vectors[5]
+    rising = np.nonzero((cmp[:-1] < VDD / 2) & (cmp[1:] >= VDD / 2) & (time[1:] > T_RUN))[0]
+    end = time[rising[0] + 1] + clocks * TCLK
+    steps = np.random.default_rng(7).integers(1, 4, size=time.size)
+    keep = np.unique(np.minimum(np.cumsum(steps), time.size - 1))
+    keep = keep[time[keep] <= end]
+    return time[keep], [values[keep] for values in vectors]
+
+
+@pytest.mark.parametrize("vos", [-1.9e-3, 0.6e-3, 2.4e-3])
+def test_run_stopped_after_the_trip(tmp_path, vos):
+    full = offset_post.measure(offset_post.read_run(
+        os.path.join(write_full(tmp_path, vos), "offset.txt")))
+    time, vectors = stopped_after_trip(*synthetic_run(vos))
+    assert time[-1] < T_STOP
+    write_run(tmp_path, time, vectors)
+    result = run_post(tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    step = (BELOW + ABOVE) * TCLK / (T_STOP - T_RUN)
+    assert found["vos_mv"] == pytest.approx(vos * 1e3, abs=0.5 * step * 1e3 + 1e-4)
+    # the uneven grid moves the interpolated clock edges by up to a nanosecond of ramp
+    assert found["vos_mv"] == pytest.approx(full["vos"] * 1e3, abs=0.02)
+    assert found["release_mv"] == pytest.approx(full["release"] * 1e3, abs=0.02)
+
+
+def test_run_stopped_after_the_trip_falls_back(tmp_path):
+    time, vectors = stopped_after_trip(*synthetic_run(0.7e-3))
+    vectors[5][time > time[-1] - 2 * TCLK] = 0.0
+    write_run(tmp_path, time, vectors)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "ends low" in result.stderr
+
+
+def write_full(tmp_path, vos):
+    folder = tmp_path / "full"
+    folder.mkdir()
+    write_run(folder, *synthetic_run(vos))
+    return folder
+
+
+@pytest.mark.parametrize("kick", [-2e-3, 2e-3])
+def test_auto_zero_level_ahead_of_the_release_edge(tmp_path, kick):
+    # a reading 2 ns ahead of PHAZ's mid-swing would take half the kick into the ideal level
+    time, vectors = synthetic_run(0.9e-3, kick=kick)
+    write_run(tmp_path, time, vectors)
+    result = offset_post.measure(offset_post.read_run(os.path.join(tmp_path, "offset.txt")))
+    step = (BELOW + ABOVE) * TCLK / (T_STOP - T_RUN)
+    assert result["vos"] == pytest.approx(0.9e-3, abs=0.5 * step + 1e-7)
+    assert result["release"] == pytest.approx(0.5e-3, abs=1e-6)
 
 
 def test_release_step_referred_to_input(tmp_path):
