@@ -29,3 +29,10 @@ The post script now reads both levels 3 ns before the mid-swing (``BEFORE`` in
 The 40 samples of the earlier run at tt, read again with the new post script, give a sigma of
 0.960 mV against 0.958 mV, and no sample moves by more than 0.064 mV. ``release_mv`` drops by
 about 0.28 mV in every sample, because it no longer holds the start of the kick.
+
+The error was larger at ss_cold, where the level shifter's edge is slower. The first 10 samples
+of the earlier deck at ss_cold (``signoff sim signoff/notch_stripe.toml offset --corner ss_cold
+--samples 10``, schematic) read 0.35 mV to 0.56 mV lower with the old post script than with the
+new one, and their sigma is 0.764 mV against 0.744 mV. The new deck trips at the same clock edge
+in all 10 and reads 0.026 mV above the new post script's reading of the earlier run. Over all 40
+samples at ss_cold the new deck gives a sigma of 1.236 mV.
