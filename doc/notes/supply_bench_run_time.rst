@@ -46,6 +46,10 @@ minus       64 64 64 64 65 65      64 64 64 64 65 65
 The disturbances read 40.6 mV (AVDD, peak to peak), 0.7 mV (AVDD in the clean line) and
 60.2 mV against 60.4 mV (DVDD), the last from another 5 us stretch of the second line.
 
+At ss_cold the first line of the 232-clock deck, run alone to 9.8 us from a copy of the
+sign-off deck, took 13.8 CPU-minutes and read 63 64 64 64 64 64 with no flag, which puts a whole
+run near 53 CPU-minutes. The 288-clock deck was not run to its end at ss_cold.
+
 The bench remains over the plan's budget, and the row stays in ``signoff/pending``. With four
 whole lines of 232 clocks, the edges alone cost about 460000 iterations, or about 33
 CPU-minutes at 4.3 ms an iteration. The default relative tolerance would halve the
