@@ -41,6 +41,10 @@ def ramp_at(time):
     return np.where(time < T_RUN, stepped, rising)
 
 
+# half the ramp's step over one clock, in mV, with a little room for rounding
+HALF_STEP_MV = 0.5 * (BELOW + ABOVE) * TCLK / (T_STOP - T_RUN) * 1e3 + 1e-4
+
+
 def synthetic_run(vos, release=0.5e-3, high_in_auto_zero=True, toggles=0, kick=0.0):
     """A run whose comparator decides at each clock edge whether RAMP exceeds VREF + vos.
 
@@ -94,14 +98,17 @@ def figures(stdout):
 
 @pytest.mark.parametrize("vos", [-2.7e-3, -0.31e-3, 0.0, 0.52e-3, 3.9e-3])
 def test_offset_within_half_a_clock_step(tmp_path, vos):
-    time, vectors = synthetic_run(vos)
+    found = posted_vos(tmp_path, *synthetic_run(vos))
+    assert found["vos_mv"] == pytest.approx(vos * 1e3, abs=HALF_STEP_MV)
+
+
+def posted_vos(tmp_path, time, vectors):
+    """Figures that the post script prints for a written run."""
     write_run(tmp_path, time, vectors)
     result = run_post(tmp_path)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
-    step = (BELOW + ABOVE) * TCLK / (T_STOP - T_RUN)
-    assert found["vos_mv"] == pytest.approx(vos * 1e3, abs=0.5 * step * 1e3 + 1e-4)
+    return figures(result.stdout)
 
 
 def stopped_after_trip(time, vectors, clocks=4):
@@ -121,13 +128,8 @@ def test_run_stopped_after_the_trip(tmp_path, vos):
         os.path.join(write_full(tmp_path, vos), "offset.txt")))
     time, vectors = stopped_after_trip(*synthetic_run(vos))
     assert time[-1] < T_STOP
-    write_run(tmp_path, time, vectors)
-    result = run_post(tmp_path)
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
-    step = (BELOW + ABOVE) * TCLK / (T_STOP - T_RUN)
-    assert found["vos_mv"] == pytest.approx(vos * 1e3, abs=0.5 * step * 1e3 + 1e-4)
+    found = posted_vos(tmp_path, time, vectors)
+    assert found["vos_mv"] == pytest.approx(vos * 1e3, abs=HALF_STEP_MV)
     # the uneven grid moves the interpolated clock edges by up to a nanosecond of ramp
     assert found["vos_mv"] == pytest.approx(full["vos"] * 1e3, abs=0.02)
     assert found["release_mv"] == pytest.approx(full["release"] * 1e3, abs=0.02)
