@@ -10,7 +10,7 @@ import sys
 from collections import defaultdict
 
 ELAPSED = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
-BUDGET_CPU_MINUTES = 180.0
+BUDGET_CPU_MINUTES = 190.0
 
 
 def run_seconds(text):
