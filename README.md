@@ -32,53 +32,62 @@ layout or the model. The limits are the specification's.
 ns_column and ns_switch6 are drawn in Magic, so every row below simulates them from their
 extracted netlists (wiring capacitance only), with ns_bias, ns_lvlsh and the kit cells as
 schematics and estimated loads on the line stubs of ns_slice. The figures come from a
-`bash .ci/run` on a clean clone of commit 41b5edf (`signoff run signoff/notch_stripe.toml`),
-at the corners that each row names, or all five locked corners where it names none. Later
-commits change only documents and the pending list. The real-number model does not exist yet.
+`bash .ci/run` on a clean clone of commit b94d524 with an empty HOME (`signoff run
+signoff/notch_stripe.toml`), at the corners that each row names, or all five locked corners
+where it names none. That run ended SIGNOFF FAIL, because its supply bench stopped at sf_cold
+(below). Later commits change only documents and the pending list. The real-number model does
+not exist yet.
 
 | Row | Figure | Limit | Worst (corner) | Range over corners |
 |---|---|---|---|---|
-| codes_typ | convert.err_lsb | 1 LSB at tt | 0.51 LSB (tt) | |
-| codes_corners | convert.err_lsb | 2 LSB | 1.47 LSB (ff_cold) | 0.49 to 1.47 LSB |
-| offset_sigma | offset.vos_mv, sigma of 40 samples | 1.5 mV | 1.25 mV (ss_cold) | 0.96 mV (tt) to 1.25 mV (ss_cold) |
-| noise | noise.vn_uv, estimate from .noise and kT/C | 300 uV | 232 uV (ss_hot) | 198 to 232 uV; not measured at ss_cold |
+| codes_typ | convert.err_lsb | 1 LSB at tt | 0.49 LSB (tt) | |
+| codes_corners | convert.err_lsb | 2 LSB | 0.61 LSB (ss_cold) | 0.49 to 0.61 LSB |
+| offset_sigma | offset.vos_mv, sigma of 40 samples | 1.5 mV | 1.14 mV (ss_cold) | 0.90 mV (tt) to 1.14 mV (ss_cold) |
+| noise | noise.vn_uv, estimate from .noise and kT/C | 300 uV | 251 uV (ss_hot) | 214 to 251 uV |
+| supply_shift | supply.shift_lsb | 1 LSB | 0.083 LSB (ss_hot) | 0 to 0.083 LSB at four corners; not measured at sf_cold |
 | settle | settle.t_us | 1 us at ss_hot | 0.88 us (ss_hot) | |
 | power | power.p_col_uw | 15 uW at tt | 9.5 uW (tt) | |
-| az_stability | stab.pm_az_deg | at least 45 deg | 90.6 deg (ff_cold) | 90.6 to 90.9 deg |
-| cm_stability | stab.pm_cm_deg, the worse of auto-zero and conversion | at least 45 deg | 89.3 deg (ff_cold) | 89.3 to 92.8 deg |
+| az_stability | stab.pm_az_deg | at least 45 deg | 91.3 deg (ff_cold) | 91.3 to 92.5 deg |
+| cm_stability | stab.pm_cm_deg, the worse of auto-zero and conversion | at least 45 deg | 88.6 deg (ff_cold) | 88.6 to 92.1 deg |
 | cm_sense (own row) | stab.cm_balance | at least 0.9 | 1.0 | 1.0 at every corner |
-| fullscale (own row) | fullscale.err_lsb, 85 C | 1 LSB | 8.6 LSB (ff_cold) | 7.0 to 8.6 LSB; missed |
+| fullscale (own row) | fullscale.err_lsb, 85 C | 1 LSB | 0.40 LSB (ff_cold) | 0.01 to 0.40 LSB |
 
-The supply row's four-line bench was still running when this table was written, and its
-figures are in the CI log of the landing. `signoff/pending` lists the rows that are missed or
-not measured (fullscale, and noise at ss_cold), with their figures, and every row, cell and
-fault not yet built.
+At sf_cold the supply bench stopped with "timestep too small" 8.26 us into its first line
+(design note "Supply bench: time step too small at sf_cold"), and `signoff/pending` lists the
+row there. The planted fault in which both triode devices sense OUTP was caught in the same
+run.
 
-Each drawn block has its own configuration with one row on the block alone, and `signoff run`
-on each ended SIGNOFF PASS in the helper branches that drew them: zero DRC errors, an LVS match
-and the row on the extracted netlist. ns_column is 20 um wide and 169.1 um high, and its
-configuration also catches the planted swap of the input pair's cross-connection in LVS. The
-planted fault in which both triode devices sense OUTP moves stab.cm_balance to 0.5 at tt
-(`signoff sim signoff/notch_stripe.toml stab --corner tt` on a patched clone, extracted).
+Each drawn block has its own configuration with one row on the block alone. Both ended SIGNOFF
+PASS in the same CI run: zero DRC errors, an LVS match and the row on the extracted netlist.
+ns_column is 20 um wide and 169.1 um high, and its configuration also catches the planted swap
+of the input pair's cross-connection in LVS.
 
 | Block | Row | Limit | Figure |
 |---|---|---|---|
-| ns_column | decision_delay, from the deciding clock edge to CMP at 1 LSB of overdrive | 40 ns | 5.4 ns at tt with the latch tails at 4 uA (`signoff sim signoff/ns_column.toml column_delay --corner tt`) |
-| ns_switch6 | path_res, worst path from a bus at 1.6 V, VDDH 3.0 V | 25 kohm | tt 13.2, ss_hot 20.2, ff_cold 9.7 kohm |
+| ns_column | decision_delay, from the deciding clock edge to CMP at 1 LSB of overdrive | 40 ns | 4.99 to 6.47 ns, worst at ss_cold (CI run, `signoff run signoff/ns_column.toml`) |
+| ns_switch6 | path_res, worst path from a bus at 1.6 V, VDDH 3.0 V | 25 kohm | 9.7 to 20.2 kohm, worst at ss_hot (CI run, `signoff run signoff/ns_switch6.toml`) |
 
-The plan's preamp bandwidth of 2 to 3 MHz holds on the schematic (2.13 to 2.79 MHz) but not
-with the drawn output wiring: the stab bench gives 1.22 MHz (ss_hot) to 1.63 MHz (ff_cold) on
-the extracted column. The ramp must therefore step to its start within about 18 ns of the
-release (design note "Column: count 0 decided before the preamp had moved").
+The plan's preamp bandwidth of 2 to 3 MHz holds on the schematic (2.13 to 2.79 MHz). On the
+extracted column the stab bench gives 1.52 MHz (ss_hot) to 2.03 MHz (ff_cold) in the CI run,
+but the extraction gives each device whose drain and source share a net that net's whole
+Metal1 as a second junction, 25 to 27 um2 on each preamp output. `make junction`
+(`scripts/junction_check.py`) reruns the stab bench on the sign-off run's netlists with the
+drawn junctions and gives 2.01 MHz at ss_hot and 2.30 MHz at tt (stability runs of 7a33cfb,
+design note "Column: preamp bandwidth of the drawn outputs"). `signoff/pending` keeps the
+bandwidth as a tool item.
 
-The drift bench and the latch bench are diagnostics that run outside CI
-(`signoff sim sweeps/crossings.toml drift --corner C --at temp=85`). The crossings record
-(`make crossings`) has not run to its end on the final circuit, and the mismatch record
-(`make mismatch`, doc/mismatch.rst) holds the nominal run and one of its five draws.
+The records outside CI ran on commit 5c9170a, whose circuit is that of the CI run.
+`make crossings` (doc/crossings.rst) gives every block's row at the seven crossings, with the
+full-scale line at 0.40 and 0.59 LSB at ff and 85 C with the supplies split both ways.
+`make mismatch` (doc/mismatch.rst) gives errors of -0.60 to +0.99 LSB on the 24 columns of
+draws 1, 2, 4 and 5. Draw 3 stops at a column whose bench pixel carries mismatch as well and
+steps its bus by -2.6 LSB, which converts to 0 with uflow, as it must. The drift bench and the
+latch bench are diagnostics outside CI (`signoff sim sweeps/crossings.toml drift --corner C
+--at temp=85`).
 
-The benches take more than the plan's 190 CPU-minutes of analysis: under the load of the CI run
-a convert line took about 25 minutes, a full-scale line about 13 and an offset sample about
-1.1, and `make times` prints each bench's time after the sign-off run.
+The benches take more than the plan's 190 CPU-minutes of analysis: `make times` on the CI
+run's folder gives 418 CPU-minutes (convert 97, fullscale 62, offset 50, supply 191, power 17,
+settle 1), with all corners sharing 8 cores.
 
 ## Using it
 
@@ -90,7 +99,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 
 ```
 make sim     # the six-column conversion at tt: input, code and error per column
-make test    # Python tests, then signoff run on each configuration in signoff/, then the pending list
+make test    # Python tests, signoff run on each configuration in signoff/, the bandwidth check, bench times, the pending list
 ```
 
 `make` alone builds the netlists of the leaf cells from their xschem schematics, the layout of
