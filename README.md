@@ -72,8 +72,9 @@ extracted column the stab bench gives 1.52 MHz (ss_hot) to 2.03 MHz (ff_cold) in
 but the extraction gives each device whose drain and source share a net that net's whole
 Metal1 as a second junction, 25 to 27 um2 on each preamp output. `make junction`
 (`scripts/junction_check.py`) reruns the stab bench on the sign-off run's netlists with the
-drawn junctions and gives 2.01 MHz at ss_hot and 2.30 MHz at tt (stability runs of 7a33cfb,
-design note "Column: preamp bandwidth of the drawn outputs"). `signoff/pending` keeps the
+drawn junctions and gives 2.01 MHz (ss_hot) to 2.63 MHz (ss_cold), 2.30 MHz at tt, on the
+CI run's netlists (run by hand after that run, whose failed sign-off stopped `make test`
+before it; design note "Column: preamp bandwidth of the drawn outputs"). `signoff/pending` keeps the
 bandwidth as a tool item.
 
 The records outside CI ran on commit 5c9170a, whose circuit is that of the CI run.
