@@ -26,7 +26,9 @@ set xtrtol=7
 save v(avdd) v(dvdd)
 
 * run four 232-clock lines and the last read-out
-tran 2n 37.8u
+* The 1 ns step limit keeps the step from collapsing at a latch decision in the first line at
+* sf_cold, where the free step stopped with "timestep too small".
+tran 2n 37.8u 0 1n
 
 * measure the disturbances in the second line and the clean third line
 meas tran avdd_pp pp v(avdd) from=12u to=17u

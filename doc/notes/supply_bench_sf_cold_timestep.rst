@@ -13,7 +13,12 @@ and the release at edge 44. Both changed since: the bench now loads a controller
 112-clock signal conversion, and the release comes three edges ahead of count 0. The convert
 bench, which runs the same line deck with the 168-clock image, converts at sf_cold.
 
-Two variants are under trial at sf_cold (``signoff sim signoff/notch_stripe.toml supply
---corner sf_cold``): the XSPICE truncation tolerance at its default (``xtrtol`` 1 instead of
-7), and a 1 ns step limit. Until one of them runs the whole bench, ``signoff/pending`` lists
-the row at that corner.
+Fix
+---
+
+Two variants were run at sf_cold (``signoff sim signoff/notch_stripe.toml supply --corner
+sf_cold``, extracted core): the XSPICE truncation tolerance at its default (``xtrtol`` 1
+instead of 7), and a 1 ns step limit. The second ran all four lines in 41.6 CPU-minutes and
+gave ``shift_lsb`` = 0 (-0.1667 LSB on the plus line, +0.1667 on the minus line), the figures
+of the other corners. The first was still in its third line when the second ended. The bench
+keeps the 1 ns limit. It has been run at sf_cold only, not yet through the whole sign-off.

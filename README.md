@@ -35,7 +35,8 @@ schematics and estimated loads on the line stubs of ns_slice. The figures come f
 `bash .ci/run` on a clean clone of commit b94d524 with an empty HOME (`signoff run
 signoff/notch_stripe.toml`), at the corners that each row names, or all five locked corners
 where it names none. That run ended SIGNOFF FAIL, because its supply bench stopped at sf_cold
-(below). Later commits change only documents and the pending list. The real-number model does
+(below). Later commits change only documents, the pending list and the supply bench's step
+limit. The real-number model does
 not exist yet.
 
 | Row | Figure | Limit | Worst (corner) | Range over corners |
@@ -53,8 +54,9 @@ not exist yet.
 | fullscale (own row) | fullscale.err_lsb, 85 C | 1 LSB | 0.40 LSB (ff_cold) | 0.01 to 0.40 LSB |
 
 At sf_cold the supply bench stopped with "timestep too small" 8.26 us into its first line
-(design note "Supply bench: time step too small at sf_cold"), and `signoff/pending` lists the
-row there. The planted fault in which both triode devices sense OUTP was caught in the same
+(design note "Supply bench: time step too small at sf_cold"). After that run the bench gained
+a 1 ns step limit, and at sf_cold it then gives 0 LSB (`signoff sim signoff/notch_stripe.toml
+supply --corner sf_cold`, extracted); it has not been through the whole sign-off since. The planted fault in which both triode devices sense OUTP was caught in the same
 run.
 
 Each drawn block has its own configuration with one row on the block alone. Both ended SIGNOFF
