@@ -11,9 +11,9 @@ from line_meas import LSB, MeasurementError  # noqa: E402
 
 NAMES = ["ch", "cmp", "clk", "phaz", "ramp"]
 
-# clock edges, counted from the one that PHAZ follows
-RELEASE_EDGE = 42
+# clock edges, counted from the one that PHAZ follows; the release sits where line_meas puts it
 OFFSET_FIRST = 45
+RELEASE_EDGE = OFFSET_FIRST - round(line_meas.RELEASE_TO_COUNT / line_meas.TCLK)
 TRANSFER_EDGE = 93
 SIGNAL_FIRST = 118
 SIGNAL_CLOCKS = 1072
