@@ -468,13 +468,13 @@ wrdata latch.txt v({NODES['a1']}) v({NODES['a2']}) v(xcol.outp) v(xcol.outn)
 """
 
 
-def run_ngspice(folder, name, text):
+def run_ngspice(folder, name, text, timeout=300):
     deck = os.path.join(folder, name)
     with open(deck, "w", encoding="utf-8") as handle:
         handle.write(text)
     try:
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
-                                text=True, timeout=300)
+                                text=True, timeout=timeout)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BenchError(f"{name}: ngspice did not run ({error})")
     log = result.stdout + result.stderr
