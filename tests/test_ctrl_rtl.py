@@ -1,4 +1,4 @@
-"""Conversion controller: Icarus testbench and ngspice co-simulation wrapper."""
+"""Conversion controller: Icarus testbench on the slice model and ngspice co-simulation wrapper."""
 
 import re
 import shutil
@@ -10,7 +10,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "ns_ctrl.sv"
 WRAPPER = ROOT / "rtl" / "ns_ctrl_cosim.sv"
-BENCH = ROOT / "tests" / "rtl" / "ns_ctrl_tb.sv"
+BENCH = ROOT / "benches" / "ns_ctrl_tb.sv"
+MODEL = [ROOT / "model" / name for name in ("ns_column_model.sv", "ns_ramp_model.sv",
+                                            "ns_slice_model.sv")]
 
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 CODE = re.compile(r"ns_ctrl: col (\d) code (\d+) uflow (\d) oflow (\d) state (\d)")
@@ -63,14 +65,15 @@ def test_channel_of_is_a_permutation_per_state():
     assert len({tuple(channel_of(state, c) for c in range(6)) for state in range(6)}) == 6
 
 
+# The sign-off logic bench runs the whole 256-line frame, so this run stops the frame at 8 lines
 def test_controller_bench(tmp_path):
     image = tmp_path / "ns_ctrl_tb.vvp"
-    compiled = run([tool("iverilog"), "-g2012", "-o", image, "-s", "ns_ctrl_tb", CONTROLLER, BENCH],
-                   ROOT)
+    compiled = run([tool("iverilog"), "-g2012", "-o", image, "-s", "ns_ctrl_tb", CONTROLLER, *MODEL,
+                    BENCH], ROOT)
     print(compiled.stdout, compiled.stderr)
     assert compiled.returncode == 0, "the testbench does not compile"
 
-    result = run([tool("vvp"), "-n", image], tmp_path)
+    result = run([tool("vvp"), "-n", image, "+frame_lines=8"], tmp_path)
     print(result.stdout, result.stderr)
     lines = [line for line in result.stdout.splitlines() if line.strip()]
     assert lines, "the testbench printed nothing"
@@ -78,8 +81,10 @@ def test_controller_bench(tmp_path):
     assert summary, f"the last line is not a summary: {lines[-1]!r}"
     passed, failed = int(summary.group(1)), int(summary.group(2))
     assert failed == 0, f"{failed} cases failed"
-    assert passed >= 15, f"only {passed} cases ran"
-    assert "unknown outputs after reset: 0" in result.stdout
+    assert passed >= 30, f"only {passed} cases ran"
+    assert "frame of 8 lines, every code checked" in result.stdout
+    assert "failures = 0" in result.stdout.splitlines()
+    assert "unknown_outputs = 0" in result.stdout.splitlines()
     assert result.returncode == 0
 
 
