@@ -10,7 +10,7 @@ CTRL_SRC := rtl/ns_ctrl.sv rtl/ns_ctrl_cosim.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout ctrl sim test pytest signoff junction times pending crossings mismatch clean
+.PHONY: all netlists layout ctrl logic sim test pytest signoff junction times pending crossings mismatch clean
 
 all: netlists layout ctrl
 
@@ -58,6 +58,10 @@ build/ctrl/ns_ctrl_io_112.sp: spice/ns_ctrl_io.sp
 	@mkdir -p $(@D)
 	sed 's#build/ctrl/ns_ctrl_cosim\.vvp#build/ctrl/ns_ctrl_cosim_112.vvp#' $< > $@
 	@grep -q 'ns_ctrl_cosim_112\.vvp' $@ || { echo "no image path in $<"; rm -f $@; exit 1; }
+
+# Controller testbench on the slice model, as the sign-off logic bench runs it
+logic: ctrl
+	$(PYTHON) scripts/logic_bench.py
 
 sim: all
 	$(PYTHON) scripts/make_sim.py
