@@ -33,16 +33,18 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
      - risks codes rows
      - 11-bit Gray counter and captures, signed difference clamped to 0..1023 with uflow and
        oflow, 1072-clock signal conversion.
-     - Icarus controller bench (``tests/rtl``, run by pytest): a result of -1, trips at
-       1024 to 1039, a channel high at count 0 and one that never trips.
+     - Sign-off logic bench (controller on the slice model in Icarus): a result of -1,
+       full scale on channels whose trips lie at 1037 and 1039, a channel high at count 0 and
+       one that never trips, and a whole frame of codes.
    * - R3
      - Six codes leave one per clock but the output phase lasts two clocks, so four codes
        would carry the next line's permutation.
      - risks codes rows
      - Codes and their permutation are double-buffered and leave during the next line's
        select and reset phases. The transistor benches run 8 clocks past the line.
-     - Icarus controller bench across two lines with different states. The convert bench
-       reads all six codes from the controller's output.
+     - Sign-off logic bench across two lines with different states, each code checked at
+       edge 0 to 5 of the next line. The convert bench reads all six codes from the
+       controller's output.
    * - R4
      - fpn_ratio taken after offset subtraction cannot exceed about 1.3, because the
        per-line offset conversion dithers the quantisation.

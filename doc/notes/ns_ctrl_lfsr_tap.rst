@@ -11,3 +11,8 @@ The testbench now steps a reference x^10 + x^7 + 1 register beside the controlle
 the whole period and compares every value and its state mod 6, which fails 1016 of the
 1023 lines with the moved tap. A tap moved to bit 5 (x^10 + x^6 + 1) gives 62 distinct
 values and fails the period check too.
+
+The planted fault ``lfsr_tap`` takes bit 7 (x^10 + x^8 + 1), a slip of one in the tap index.
+That polynomial is (x^5 + x^4 + 1)^2, and a step-by-step run of the register from 0x0FF
+returns after 42 steps. No state lies on a longer cycle, so the period check fails from any
+reset value.

@@ -170,27 +170,64 @@ buffer delay. Note the following when you write a deck:
 Tests
 -----
 
-``tests/test_ctrl_rtl.py`` runs the testbench ``tests/rtl/ns_ctrl_tb.sv`` under Icarus,
+The testbench ``benches/ns_ctrl_tb.sv`` runs a 1072-clock and a 168-clock controller, each
+on the real-number slice model (``ns_slice_model`` with its six comparators) and the bench
+ramp ``ns_ramp_model``. The pixel buses sit at 1.5 V through reset and step down by n + 0.5
+LSB at edge 94, which gives code n. The channels carry offsets of -3.75, 4.25, -0.75, -8.75,
+1.25 and -10.75 LSB and decision delays of 5.0 to 6.5 ns, with no noise. Because every
+threshold then lies a quarter LSB from a count, the testbench predicts each trip from the
+offset and the step, and it fails a case whose threshold falls within 0.05 LSB of a count.
+While the LFSR runs through its period, the comparators are held high and the model's clock
+is stopped.
+
+You run it as the sign-off bench does with ``make logic`` (``scripts/logic_bench.py``, which
+works in ``$SIGNOFF_DIR`` or ``build/logic``) or with
+``signoff sim signoff/notch_stripe.toml logic --corner tt``. It prints ``failures = N``, the
+number of failed checks, and ``unknown_outputs = N``, the number of output ports with an X or
+Z bit when every port of both controllers is checked in reset and again after it. The script
+prints nothing for either figure and exits non-zero when the compile fails, vvp exits
+non-zero, or a summary line is missing, garbled or disagrees with the count of failed cases.
+The bench takes about 60 to 75 CPU-seconds, most of it in the frame.
+
+=========================== ======================================================
+Case                        Checked
+=========================== ======================================================
+reset                       every output known in reset and after it, phases,
+                            ramp controls and dvalid, identity state
+two lines                   codes restored with their own line's state while the
+                            next line runs in another state, each code at edge 0
+                            to 5 of the next line
+full scale                  1023 on every column, so that the channels with
+                            offsets of -8.75 and -10.75 LSB trip at 1039 and 1037
+range ends (N = 1072)       -1 gives 0 with uflow, a trip at 1024 to 1039 keeps
+                            its code, above 1023, high at count 0, no trip
+offset conversion ends      high at count 0, no trip
+dcs_en low                  state 0 and codes in column order
+raw                         raw signal counts and their flags
+line states                 1, 3, 2, 0 after reset
+staircase                   columns at 37 + 181 k, restored in all six states
+frame                       256 lines of pseudo-random codes, every code, flag and
+                            capture checked
+captures                    each channel's Gray offset and signal capture after
+                            every line
+Gray count                  the count after every edge of every line, one bit
+                            changing per step
+line timing (N = 168)       every output after every edge of one line
+LFSR                        1023 distinct values, the x^10 + x^7 + 1 sequence and
+                            its state mod 6, spread 170/171/171/171/170/170
+unknown outputs             no output X or Z at any clock after reset
+=========================== ======================================================
+
+``tests/test_ctrl_rtl.py`` runs the same testbench with an 8-line frame (``+frame_lines=8``),
 and then the wrapper in a plain ngspice deck with ideal bridges, where it checks the port
 order, the phases and the twelve log lines of two lines, once with the default image and once
-with the supply bench's 112-clock image. The testbench runs a 1072-clock and a 168-clock
-controller with a model of the switch matrix and comparators that trip at chosen counts. Its
-cases are listed below, and it ends with the line ``N passed, M failed``.
+with the supply bench's 112-clock image. ``tests/test_logic_bench.py`` checks the script's
+summary parser and its exit paths, and runs the reset cases alone (``+reset_only``). With
+``+no_reset`` added, both controllers stay unreset and the known answer is 44 unknown outputs
+(2 controllers, 11 ports, 2 checks) and 16 failed checks.
 
-======================================== ==============================================
-Case                                     Checked
-======================================== ==============================================
-reset                                    outputs known, phases low, identity state
-two lines                                codes restored with their own line's state
-                                         while the next line runs in another state
-range ends (N = 1072)                    -1 gives 0 with uflow, trips at 1024 to 1039
-                                         keep their code, above 1023, high at count 0,
-                                         never trips
-offset conversion ends                   high at count 0, no trip
-dcs_en low, raw                          identity, raw counts and their flags
-line states                              1, 3, 2, 0 after reset
-line timing (N = 128)                    every output after every edge of one line
-LFSR                                     1023 distinct values, the x^10 + x^7 + 1
-                                         sequence and its state mod 6, spread 171/170
-unknown outputs                          no output X or Z after reset, at any clock
-======================================== ==============================================
+The planted fault ``lfsr_tap`` (``tests/faults/lfsr_tap.patch``) moves the LFSR's feedback
+tap from bit 6 to bit 7, which gives x^10 + x^8 + 1 with a period of 42 from the reset value.
+On a patched copy the bench printed ``failures = 5``: the LFSR case failed its sequence,
+period, return and spread checks (42 distinct values, states 0 to 5 taken 416, 120, 124, 363,
+0 and 0 times), and the staircase met only four of the six states in 30 lines.
