@@ -10,7 +10,7 @@ CTRL_SRC := rtl/ns_ctrl.sv rtl/ns_ctrl_cosim.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout ctrl sim test pytest signoff junction times pending crossings mismatch clean
+.PHONY: all netlists layout ctrl flow sim test pytest signoff junction times pending crossings mismatch clean
 
 all: netlists layout ctrl
 
@@ -58,6 +58,11 @@ build/ctrl/ns_ctrl_io_112.sp: spice/ns_ctrl_io.sp
 	@mkdir -p $(@D)
 	sed 's#build/ctrl/ns_ctrl_cosim\.vvp#build/ctrl/ns_ctrl_cosim_112.vvp#' $< > $@
 	@grep -q 'ns_ctrl_cosim_112\.vvp' $@ || { echo "no image path in $<"; rm -f $@; exit 1; }
+
+# Controller through the stock OpenROAD flow, from a clean run folder
+flow:
+	rm -rf build/flow
+	$(PYTHON) scripts/flow_bench.py
 
 sim: all
 	$(PYTHON) scripts/make_sim.py
