@@ -26,6 +26,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
+# Pad every cell by two sites. Abutted cells left the router hundreds of Metal2 spacing
+# and short violations to repair, and the padding halves the detailed routing time.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+
 # Tracks on the cells' grid
 export MAKE_TRACKS   = $(FLOW_FOLDER)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_FOLDER)/fastroute.tcl

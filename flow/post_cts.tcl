@@ -5,7 +5,6 @@ set ::clock_tree_built 1
 read_sdc $::env(NS_CTRL_SDC)
 
 # Repair setup and hold at both corners
-estimate_parasitics -placement
 repair_timing_helper
 
 # Legalise the repaired cells
