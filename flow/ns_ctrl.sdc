@@ -32,7 +32,7 @@ set_input_delay {*}$outside -min 0.5 $inputs
 set_output_delay {*}$outside -max $io_budget $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 
-# Bound the release of the asynchronous reset instead of timing it to clk.
-# rst_n comes from outside the clock domain, so it keeps a 20 ns bound and no hold check.
+# Bound the asynchronous reset instead of timing it to clk. rst_n is released without
+# regard to clk, so its paths keep a 20 ns bound and no removal check.
 set_max_delay 20.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -1,5 +1,6 @@
 # ns_ctrl routed timing at one Liberty corner
 
+# Check the inputs
 foreach name {NS_ODB NS_SPEF NS_LIBERTY NS_SDC NS_REPORT} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     puts stderr "time_corner.tcl: $name is not set"
@@ -32,7 +33,8 @@ foreach inst [[ord::get_db_block] getInsts] {
 }
 
 # Check antennas on the final routing
-set antenna_nets [check_antennas]
+check_antennas
+set antenna_violations [ant::antenna_violation_count]
 
 # Write the report
 set report [open $::env(NS_REPORT) w]
@@ -40,7 +42,7 @@ puts $report "liberty $::env(NS_LIBERTY)"
 puts $report "setup_slack_ns [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
 puts $report "hold_slack_ns [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
 puts $report "cells $cells"
-puts $report "antenna_nets $antenna_nets"
+puts $report "antenna_violations $antenna_violations"
 close $report
 
 # Keep the worst paths in the log

@@ -18,7 +18,7 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-CORNER_KEYS = ("setup_slack_ns", "hold_slack_ns", "cells", "antenna_nets")
+CORNER_KEYS = ("setup_slack_ns", "hold_slack_ns", "cells", "antenna_violations")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
 DRC_TOTAL = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
@@ -29,7 +29,7 @@ class BenchError(Exception):
 
 
 def parse_corner_report(text):
-    """Slacks, cell count and antenna nets from one corner's report of time_corner.tcl."""
+    """Slacks, cell count and antenna violations from one corner's report of time_corner.tcl."""
     values = {}
     for line in text.splitlines():
         fields = line.split()
@@ -46,7 +46,7 @@ def parse_corner_report(text):
     missing = [key for key in CORNER_KEYS if key not in values]
     if missing:
         raise BenchError(f"the corner report lacks {', '.join(missing)}")
-    for key in ("cells", "antenna_nets"):
+    for key in ("cells", "antenna_violations"):
         if values[key] != int(values[key]) or values[key] < 0:
             raise BenchError(f"{key} is not a count: {values[key]}")
         values[key] = int(values[key])
@@ -67,7 +67,7 @@ def count_route_violations(report_text, log_text):
 
 
 def combine_corners(corners):
-    """The worse slack of the corners, the cell count and the antenna nets."""
+    """The worse slack of the corners, the cell count and the antenna violations."""
     if set(corners) != set(LIBERTY):
         raise BenchError(f"corners {sorted(corners)} instead of {sorted(LIBERTY)}")
     cells = {values["cells"] for values in corners.values()}
@@ -77,7 +77,7 @@ def combine_corners(corners):
         "setup_slack_ns": min(values["setup_slack_ns"] for values in corners.values()),
         "hold_slack_ns": min(values["hold_slack_ns"] for values in corners.values()),
         "cells": cells.pop(),
-        "antenna_nets": max(values["antenna_nets"] for values in corners.values()),
+        "antenna_violations": max(values["antenna_violations"] for values in corners.values()),
     }
 
 
@@ -149,11 +149,11 @@ def main():
         return 1
 
     print(f"route_violations = {route}")
-    print(f"antenna_nets = {combined['antenna_nets']}")
+    print(f"antenna_violations = {combined['antenna_violations']}")
     print(f"cells = {combined['cells']}")
     print(f"setup_slack_ns = {combined['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {combined['hold_slack_ns']:.4f}")
-    print(f"violations = {route + combined['antenna_nets']}")
+    print(f"violations = {route + combined['antenna_violations']}")
     return 0
 
 

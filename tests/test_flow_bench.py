@@ -23,7 +23,7 @@ def test_corner_report_known_values():
     assert values["setup_slack_ns"] == pytest.approx(17.2953)
     assert values["hold_slack_ns"] == pytest.approx(0.3261)
     assert values["cells"] == 2582
-    assert values["antenna_nets"] == 0
+    assert values["antenna_violations"] == 0
 
 
 def test_negative_slack_keeps_its_sign():
@@ -40,7 +40,7 @@ def test_worse_corner_is_picked_in_either_order(order):
     combined = flow_bench.combine_corners({corner: reports[corner] for corner in order})
     assert combined["setup_slack_ns"] == pytest.approx(17.2953)
     assert combined["hold_slack_ns"] == pytest.approx(0.1083)
-    assert combined["antenna_nets"] == 2
+    assert combined["antenna_violations"] == 2
     assert combined["cells"] == 2582
 
 
