@@ -10,7 +10,7 @@ CTRL_SRC := rtl/ns_ctrl.sv rtl/ns_ctrl_cosim.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout ctrl logic sim test pytest signoff junction times pending crossings mismatch clean
+.PHONY: all netlists layout ctrl logic flow sim test pytest signoff junction times pending crossings mismatch clean
 
 all: netlists layout ctrl
 
@@ -62,6 +62,11 @@ build/ctrl/ns_ctrl_io_112.sp: spice/ns_ctrl_io.sp
 # Controller testbench on the slice model, as the sign-off logic bench runs it
 logic: ctrl
 	$(PYTHON) scripts/logic_bench.py
+
+# Controller through the stock OpenROAD flow, from a clean run folder
+flow:
+	rm -rf build/flow
+	$(PYTHON) scripts/flow_bench.py
 
 sim: all
 	$(PYTHON) scripts/make_sim.py
