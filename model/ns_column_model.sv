@@ -80,12 +80,22 @@ module ns_column_model (
         else
             difference = (ramp - ramp_az) + gain * (ps - ch_az) - offset_v - sample_error
                        - drift_v_per_us * ($realtime - release_ns) / 1000.0;
-        decision = difference + noise_v * normal() > 0.0;
-        cmp <= #(delay_ns) decision;
+
+        // Draw the noise only within 8 sigma of the threshold, where it can turn a decision
+        if (difference < 8.0 * noise_v && difference > -8.0 * noise_v)
+            difference += noise_v * normal();
+        decision = difference > 0.0;
     end
+
+    // Delay each change of decision to the output
+    // The timed assignment sits in a block of its own, because Verilator runs a block that
+    // holds one as a coroutine, which made the clocked block above five times slower.
+    always @(decision)
+        cmp <= #(delay_ns) decision;
 
     initial begin
         cmp          = 1'b0;
+        decision     = 1'b0;
         ch_az        = 0.0;
         ramp_az      = 0.0;
         ps           = 0.0;

@@ -60,6 +60,28 @@ module ns_slice_model (
         $fclose(file);
     endtask
 
+    // Set one channel's comparator parameters
+    task automatic configure_channel(input int channel, input real offset, input real signal_gain,
+                                     input real delay, input real decision_noise,
+                                     input real sample_noise, input real drift,
+                                     input int unsigned seed);
+        case (channel)
+            0: column[0].comparator.configure(offset, signal_gain, delay, decision_noise,
+                                              sample_noise, drift, seed);
+            1: column[1].comparator.configure(offset, signal_gain, delay, decision_noise,
+                                              sample_noise, drift, seed);
+            2: column[2].comparator.configure(offset, signal_gain, delay, decision_noise,
+                                              sample_noise, drift, seed);
+            3: column[3].comparator.configure(offset, signal_gain, delay, decision_noise,
+                                              sample_noise, drift, seed);
+            4: column[4].comparator.configure(offset, signal_gain, delay, decision_noise,
+                                              sample_noise, drift, seed);
+            5: column[5].comparator.configure(offset, signal_gain, delay, decision_noise,
+                                              sample_noise, drift, seed);
+            default: $fatal(1, "ns_slice_model: no channel %0d", channel);
+        endcase
+    endtask
+
     // Decode the select lines, -1 when no single state is selected
     int state;
 
