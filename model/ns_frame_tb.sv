@@ -167,7 +167,8 @@ module ns_frame_tb #(
         for (int k = 0; k < COLUMNS; k++)
             bus[k] = reset_v;
 
-    always @(posedge phaz[0]) begin
+    // Count lines from the first after reset, since PHAZ rises from unknown at time 0 too
+    always @(posedge phaz[0]) if (rst_n) begin
         line++;
         signal_side = 1'b0;
         line_state.push_back(state_of(sel[0]));
