@@ -36,8 +36,8 @@ schematics and estimated loads on the line stubs of ns_slice. The figures come f
 signoff/notch_stripe.toml`), at the corners that each row names, or all five locked corners
 where it names none. That run ended SIGNOFF FAIL, because its supply bench stopped at sf_cold
 (below). Later commits change only documents, the pending list and the supply bench's step
-limit. The real-number model does
-not exist yet.
+limit. The model rows (fpn_ratio, dnl, fpn_after, the synthetic 3% test and order) come
+from `signoff sim` runs of the model benches, listed in design note "Model benches".
 
 | Row | Figure | Limit | Worst (corner) | Range over corners |
 |---|---|---|---|---|
@@ -118,6 +118,7 @@ which `make test` runs too.
 | spice/ | levels above the leaves: ns_switch6, ns_column, ns_slice, and the controller's bench wrapper ns_ctrl_io |
 | layout/ | Magic scripts of the drawn blocks: ns_switch6, ns_column |
 | rtl/ | ns_ctrl (SystemVerilog) and its d_cosim wrapper |
+| model/ | real-number SystemVerilog model of the comparator, the slice and the bench ramp, and the frame testbench |
 | benches/ | ngspice decks, one per sign-off bench |
 | scripts/ | measurements and post-processing in Python |
 | tests/ | pytest tests, the Icarus controller bench, and test inputs in tests/cases/ |
