@@ -368,3 +368,23 @@ def test_icarus_and_verilator_agree(tmp_path):
     assert outputs[0][0].tolist() == outputs[1][0].tolist()
     print("noise alone moves the codes of a column, so the comparison is not trivial")
     assert len(set(outputs[0][1][:, 0].tolist())) > 1
+
+
+@pytest.mark.parametrize("name", ["model_map_garbled.map", "no_such.map"])
+def test_model_refuses_a_garbled_or_missing_map(tmp_path, name):
+    channels = str(tmp_path / "quiet.channels")
+    model_params.write_channels(channels, [(k, 0.0, 1.0, 6.0, 0.0, 0.0, 0.0, k + 1)
+                                           for k in range(6)])
+    image = model_params.build_icarus(str(tmp_path), 1)
+    with pytest.raises(BenchError):
+        model_params.run_frame(image, str(tmp_path), "bad", channels, 2, {},
+                               os.path.join(CASES, name))
+
+
+def test_model_refuses_a_short_channel_file(tmp_path):
+    channels = str(tmp_path / "short.channels")
+    model_params.write_channels(channels, [(k, 0.0, 1.0, 6.0, 0.0, 0.0, 0.0, k + 1)
+                                           for k in range(5)])
+    image = model_params.build_icarus(str(tmp_path), 1)
+    with pytest.raises(BenchError):
+        model_params.run_frame(image, str(tmp_path), "short", channels, 2, {})
