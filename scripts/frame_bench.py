@@ -104,6 +104,7 @@ def main():
     start = model_params.child_cpu_seconds()
     say(f"corner {env['corner']}, {SENSORS} sensors of {COLUMNS} x {LINES}, flat field "
         f"{FLAT_LSB} LSB below {RESET_V} V")
+    say("column FPN: the standard deviation over columns of each column's mean over the lines")
 
     # take the comparator offsets from the offset deck with mismatch
     if synthetic:

@@ -500,8 +500,8 @@ def build_verilator(folder, slices):
     """A Verilator image of the frame testbench.
 
     Frames run in Verilator, which gives the same codes as Icarus (tests/test_model.py) and
-    runs them about twenty times faster. -O1 builds in half the time of the default with no
-    loss of speed on this design.
+    runs them about forty times faster. The C++ is built at -O1, which takes 44 s of CPU for 16
+    slices against 78 s at -O2 and runs as fast.
     """
     import shutil
     tool = shutil.which("verilator")

@@ -24,8 +24,9 @@ drawn only where the decision lies within 8 sigma of the threshold, which made n
 difference to the run time. Icarus and Verilator still give the same codes
 (``tests/test_model.py``).
 
-A frame now takes about 7.3 s (1.8 ms per slice and line), and the controller's own logic and
+A frame now takes about 6.8 s (1.7 ms per slice and line), and the controller's own logic and
 Verilator's scheduling make up most of what is left. The image is built with ``-O1``
-(``OPT_FAST=-O1``), which took 44 s of CPU for 16 slices against 78 s at the default
-optimisation and ran slightly faster. The frame bench still exceeds its budget (see design note
+(``OPT_FAST=-O1``), which took 44 s of CPU for 16 slices against 78 s with Verilator's -O3
+and ``OPT_FAST=-O2``, and ran slightly faster. A frame runs about forty times faster than in
+Icarus (0.37 s against 14.3 s for 200 lines of one slice). The frame bench still exceeds its budget (see design note
 "Model benches").
