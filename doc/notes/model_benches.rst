@@ -85,19 +85,25 @@ Results
 ``signoff sim signoff/notch_stripe.toml frame --corner tt`` and the same for synthetic and
 order, with ns_column and ns_switch6 extracted:
 
-=====================================  =========  ======================  =================
-Figure                                 tt         Row                      Other corners
-=====================================  =========  ======================  =================
-frame.fpn_ratio                        1.740      at least 1.5            see below
-frame.fpn_ratio_min, max               1.455,     printed
-                                       2.329
-frame.fpn_ratio_sigma                  0.236      printed
-frame.fpn_after_pct                    0.0324     at most 0.1 (stretch)
-frame.dnl_lsb                          0.141      at most 0.5 (stretch)
-synthetic.fpn_ratio_synthetic          1.774      1.58 to 1.88, tt only
-synthetic.fpn_ratio_synthetic_sigma    0.195      printed
-order.err_lsb                          0          at most 0                0 at all five
-=====================================  =========  ======================  =================
+=====================================  =========  =========  ======================
+Figure                                 tt         ss_cold    Row
+=====================================  =========  =========  ======================
+frame.offset_sigma_mv                  1.029      1.340      printed
+frame.fpn_ratio                        1.740      1.740      at least 1.5
+frame.fpn_ratio_min, max               1.455,     1.453,     printed
+                                       2.329      2.317
+frame.fpn_ratio_sigma                  0.236      0.229      printed
+frame.fpn_after_pct                    0.0324     0.0325     at most 0.1 (stretch)
+frame.dnl_lsb                          0.141      0.160      at most 0.5 (stretch)
+synthetic.fpn_ratio_synthetic          1.774                 1.58 to 1.88, tt only
+synthetic.fpn_ratio_synthetic_sigma    0.195                 printed
+order.err_lsb                          0          0          at most 0
+=====================================  =========  =========  ======================
+
+The order bench gives 0 at all five corners. The frame bench was not run at ss_hot, ff_cold
+and sf_cold. Every corner draws the same unit normal numbers for its offsets and scales them
+by its own sigma, so the ratio hardly moves between corners (1.7399 at tt, 1.7398 at
+ss_cold), and only the gain spread and the noise differ.
 
 With the mismatch offsets (2.1 LSB sigma) the single sensors' ratios spread from 1.45 to 2.33,
 which is why the row pools 16 sensors.
@@ -117,8 +123,8 @@ five corners. Measured at tt, on a machine shared with other simulations:
 =========  =========================================================  ===========
 Bench      Parts                                                      CPU-minutes
 =========  =========================================================  ===========
-frame      12 offset runs and the parameter runs 6.2, Verilator build  13.0
-           0.95, 48 frames and the DNL sweep 5.8
+frame      12 offset runs and the parameter runs 6.2, Verilator build  13.0 (tt),
+           0.95, 48 frames and the DNL sweep 5.8                      10.4 (ss_cold)
 synthetic  parameter runs 0.14, build 0.84, 32 frames 3.6              4.6
 order      switch map and a 24-line Icarus run                        0.05 to 0.09
 =========  =========================================================  ===========
