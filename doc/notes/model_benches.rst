@@ -17,21 +17,21 @@ benches share no results.
 Parameters
 ----------
 
-=====================  ==========================================================  ===========
-Parameter              Source                                                      tt
-=====================  ==========================================================  ===========
-offset                 the offset row's deck (``benches/offset.sp``) with mismatch,  sigma
-                       seeds 1 to 12, measured by ``scripts/offset_post.py``        1.029 mV
-decision delay         CMP's rise after its deciding clock edge, same runs          5.76 ns
-gain CS/CR             200 pairs of the drawn CS and CR sizes, each capacitor its   sigma
-                       own cap_cmim mismatch draw, one AC run                       0.117 %
-noise per decision     the noise bench's .noise run at the trip point, worst        157 uV
-                       two-decision difference over the root of two
-noise per release      kT/C of XP and XN (AC probes at 1 MHz) over the ramp's      319 uV
-                       gain to XP
-switch map             DC runs of ns_switch6 in all six states, each bus stepped    weights
-                       by 10 mV in turn, 1 Gohm on each channel                     1.0000
-=====================  ==========================================================  ===========
+====================  ===========  ==================================================
+Parameter             tt           Source
+====================  ===========  ==================================================
+offset                sigma        the offset row's deck (``benches/offset.sp``) with
+                      1.029 mV     mismatch, seeds 1 to 12, measured by ``scripts/offset_post.py``
+decision delay        5.76 ns      CMP's rise after its deciding clock edge, same runs
+gain CS/CR            sigma        200 pairs of the drawn CS and CR sizes, each capacitor its
+                      0.117 %      own cap_cmim mismatch draw, one AC run
+noise per decision    157 uV       the noise bench's .noise run at the trip point, worst
+                                   two-decision difference over the root of two
+noise per release     319 uV       kT/C of XP and XN (AC probes at 1 MHz) over the ramp's
+                                   gain to XP
+switch map            weights      DC runs of ns_switch6 in all six states, each bus stepped
+                      1.0000       by 10 mV in turn, 1 Gohm on each channel
+====================  ===========  ==================================================
 
 The mismatch header is the corner's header with every MOS, resistor, capacitor and HBT
 section switched to its ``_mismatch`` twin and ``.option seed`` set to the sample. The offset
@@ -76,7 +76,7 @@ code inside the range, a flagged flat-field code, or a frame that misses a DCS s
 bench. The frames run in Verilator (see design note "Slice model: run time in Verilator"),
 the order bench in Icarus, whose build of one slice takes a second against Verilator's 15 s.
 
-``order.err_lsb`` is the largest |code - expected| over the six columns and 24 lines after
+``order.err_lsb`` is the largest ``|code - expected|`` over the six columns and 24 lines after
 the controller's order restore. A flagged code counts as at least 1 LSB.
 
 Results
@@ -120,14 +120,14 @@ Run time
 The architecture budgets 18 CPU-minutes for the frame bench and 5 for the order bench over
 five corners. Measured at tt, on a machine shared with other simulations:
 
-=========  =========================================================  ===========
-Bench      Parts                                                      CPU-minutes
-=========  =========================================================  ===========
-frame      12 offset runs and the parameter runs 6.2, Verilator build  13.0 (tt),
-           0.95, 48 frames and the DNL sweep 5.8                      10.4 (ss_cold)
-synthetic  parameter runs 0.14, build 0.84, 32 frames 3.6              4.6
-order      switch map and a 24-line Icarus run                        0.05 to 0.09
-=========  =========================================================  ===========
+=========  ===============  ==================================================
+Bench      CPU-minutes      Parts
+=========  ===============  ==================================================
+frame      13.0 (tt)        12 offset runs and the parameter runs 6.2, Verilator build
+           10.4 (ss_cold)   0.95, 48 frames and the DNL sweep 5.8 (tt)
+synthetic  4.6              parameter runs 0.14, build 0.84, 32 frames 3.6
+order      0.05 to 0.09     switch map and a 24-line Icarus run
+=========  ===============  ==================================================
 
 The frame bench is more than three times its share of 3.6 CPU-minutes a corner. An offset run
 costs 0.41 to 0.65 CPU-minutes (24 to 39 s of analysis) against the plan's 0.3, because its
