@@ -120,7 +120,10 @@ cell netlist of every one of those runs holds ns_column and ns_switch6 as extrac
 
 ![Transfer curve and DNL of the model over the full ramp](datasheet_transfer.png)
 
-![Dark frame of raw codes with and without switching, model](datasheet_frame.png)
+The frame bench takes its column pattern on raw codes of a flat field at half scale, where
+the comparators' offsets show as they would in a dark frame.
+
+![Raw codes of a flat field with and without switching, model](datasheet_frame.png)
 
 ![Input-referred noise density of the column, .noise on the extracted core at tt](datasheet_noise.png)
 
