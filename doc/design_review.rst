@@ -51,19 +51,25 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
      - blocks fpn_ratio
      - The ratio is taken on raw signal codes (``raw = 1``). fpn_after stays on subtracted
        codes.
-     - Open: belongs to the model's frame bench, which is not built yet.
+     - The frame bench prints ``fpn_ratio`` on raw codes (``raw = 1``) and ``fpn_after_pct``
+       on subtracted codes with switching: 1.74 and 0.032 % at tt and ss_cold
+       (``signoff sim`` on the extracted core's offsets, model).
    * - R5
      - One fixed 96-column draw fails 1.5 about one time in six across four corners with a
        sound design.
      - risks fpn_ratio
      - The frame bench pools 16 fixed-seed sensors at each corner and prints their spread.
-     - Open: belongs to the model's frame bench, which is not built yet.
+     - The frame bench pools 16 sensors and prints ``fpn_ratio_min``, ``_max`` and
+       ``_sigma``: single sensors range 1.45 to 2.33 at tt, sigma 0.236, against the pooled
+       1.74. The spread is wider than the finding assumed, so the pooling is needed.
    * - R6
      - The planted "two channels read one column" fault cannot move any figure on a flat
        field.
      - blocks the faults check
      - A column-staircase frame and its restored-order error.
-     - Open: belongs to the model's frame bench, which is not built yet.
+     - The project's row ``order`` (``order.err_lsb``, at most 0) runs a staircase frame
+       through the model in all six states with the switch map from DC runs of the extracted
+       ns_switch6: 0 at the five corners. The planted fault ``dcs_state`` gives 148 LSB at tt.
    * - R7
      - Seventeen six-column line transients and 80 offset samples add up to 250 to 280
        CPU-minutes, over 120 minutes on a 2-core machine.
@@ -229,7 +235,9 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
        120 minutes on two cores.
      - blocks CI on 2 cores
      - A short order bench takes the switch fault, and offset runs are kept short.
-     - Open: belongs to the model, which is not built yet.
+     - The order bench takes the switch fault at 0.05 to 0.09 CPU-minutes a corner. The frame
+       bench costs 13.0 CPU-minutes at tt against 3.6, most of it in its 12 offset runs (0.41
+       to 0.65 each against 0.3), and stays listed in ``signoff/pending`` with the CI total.
    * - T11
      - The thick-oxide pair's shot noise at 4 MHz of bandwidth gives about 300 uV at 85 C.
      - risks noise

@@ -95,14 +95,24 @@ settle 1), with all corners sharing 8 cores.
 ## Using it
 
 You need the tools of this machine: ngspice 45 with XSPICE d_cosim, xschem, Magic, Icarus Verilog,
-the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy and pytest, and `signoff`,
-the sign-off command that judges every row. Only a last line of SIGNOFF PASS from `signoff`
+Verilator, Yosys, OpenROAD with the stock flow (ORFS) in `$FLOW_HOME`, the IHP SG13G2 kit in
+`$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy and pytest (and Matplotlib for the datasheet's
+plots), and `signoff`, the sign-off command that judges every row. Only a last line of SIGNOFF PASS from `signoff`
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`).
 
 ```
 make sim     # the six-column conversion at tt: input, code and error per column
 make test    # Python tests, signoff run on each configuration in signoff/, the bandwidth check, bench times, the pending list
+make logic   # the controller's self-checking bench on the slice model, in Icarus
+make flow    # the controller through the stock OpenROAD flow, with its slack and violations
+```
+
+The datasheet (doc/datasheet.md) is generated from a CI run's sign-off folder:
+
+```
+python3 scripts/datasheet.py BUILD/signoff --run "the clean-clone CI run of COMMIT"
+python3 scripts/datasheet_plots.py BUILD/signoff --run "the clean-clone CI run of COMMIT"
 ```
 
 `make` alone builds the netlists of the leaf cells from their xschem schematics, the layout of
@@ -118,6 +128,7 @@ which `make test` runs too.
 | spice/ | levels above the leaves: ns_switch6, ns_column, ns_slice, and the controller's bench wrapper ns_ctrl_io |
 | layout/ | Magic scripts of the drawn blocks: ns_switch6, ns_column |
 | rtl/ | ns_ctrl (SystemVerilog) and its d_cosim wrapper |
+| flow/ | the controller's configuration, constraints and timing script for the stock OpenROAD flow |
 | model/ | real-number SystemVerilog model of the comparator, the slice and the bench ramp, and the frame testbench |
 | benches/ | ngspice decks, one per sign-off bench |
 | scripts/ | measurements and post-processing in Python |
