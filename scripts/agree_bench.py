@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import convert_post  # noqa: E402
 import line_meas  # noqa: E402
+import model_params  # noqa: E402
 import noise_bench  # noqa: E402
 import offset_post  # noqa: E402
 from line_meas import MeasurementError  # noqa: E402
@@ -162,12 +163,8 @@ def narrow(interval, result):
 def column_params(wave):
     """Residual offset at the input and decision delay from one offset run."""
     result = offset_post.measure(wave)
-    level = 0.5 * float(np.max(wave["cmp"]))
-    rise = line_meas.crossing(wave["time"], wave["cmp"], level, rising=True,
-                              start=result["t_trip"])
-    if rise is None:
-        raise MeasurementError("CMP does not rise after its deciding edge")
-    return {"offset": result["vos"], "delay": rise - result["t_trip"], "result": result}
+    return {"offset": result["vos"], "delay": model_params.decision_delay(wave, result),
+            "result": result}
 
 
 # ---- model run ----
