@@ -138,7 +138,7 @@ def row_table(rows, values, status):
             figure = f"{pick[1]:.4g}{unit} ({pick[0]})"
             low = min(value for _, value in entries)
             high = max(value for _, value in entries)
-            spread = f"{low:.4g} to {high:.4g}{unit}" if len(entries) > 1 else ""
+            spread = f"{low:.4g} to {high:.4g}{unit}" if high > low else ""
         about = spec.get("about", "").replace("|", "\\|")
         lines.append(f"| {row} | {about} | {limit_text(spec)} | {figure} | {spread} | "
                      f"{source(spec)} | {verdict(spec, [value for _, value in entries])} | "

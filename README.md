@@ -29,35 +29,42 @@ Using Dynamic Column Fixed-Pattern Noise Reduction" (IEEE Journal of Solid-State
 Every figure names the run that made it and whether it comes from the schematic, an extracted
 layout or the model. The limits are the specification's.
 
-ns_column and ns_switch6 are drawn in Magic, so every row below simulates them from their
-extracted netlists (wiring capacitance only), with ns_bias, ns_lvlsh and the kit cells as
+ns_column and ns_switch6 are drawn in Magic, so every transistor row below simulates them from
+their extracted netlists (wiring capacitance only), with ns_bias, ns_lvlsh and the kit cells as
 schematics and estimated loads on the line stubs of ns_slice. The figures come from a
-`bash .ci/run` on a clean clone of commit b94d524 with an empty HOME (`signoff run
-signoff/notch_stripe.toml`), at the corners that each row names, or all five locked corners
-where it names none. That run ended SIGNOFF FAIL, because its supply bench stopped at sf_cold
-(below). Later commits change only documents, the pending list and the supply bench's step
-limit. The model rows (fpn_ratio, dnl, fpn_after, the synthetic 3% test and order) come
-from `signoff sim` runs of the model benches, listed in design note "Model benches".
+`bash .ci/run` on a clean clone of commit 54a637b with an empty HOME (`signoff run` on each
+configuration), at the corners that each row names, or all five locked corners where it names
+none. Every configuration ended SIGNOFF PASS, and the four planted faults were caught. Later
+commits change documents, the datasheet and its plots, and take one helper of the agree bench
+from the model's parameter module (no change in behaviour, pytest). The datasheet
+(doc/datasheet.md) lists every row with its source, generated from that run.
 
-| Row | Figure | Limit | Worst (corner) | Range over corners |
-|---|---|---|---|---|
-| codes_typ | convert.err_lsb | 1 LSB at tt | 0.49 LSB (tt) | |
-| codes_corners | convert.err_lsb | 2 LSB | 0.61 LSB (ss_cold) | 0.49 to 0.61 LSB |
-| offset_sigma | offset.vos_mv, sigma of 40 samples | 1.5 mV | 1.14 mV (ss_cold) | 0.90 mV (tt) to 1.14 mV (ss_cold) |
-| noise | noise.vn_uv, estimate from .noise and kT/C | 300 uV | 251 uV (ss_hot) | 214 to 251 uV |
-| supply_shift | supply.shift_lsb | 1 LSB | 0.083 LSB (ss_hot) | 0 to 0.083 LSB at four corners; not measured at sf_cold |
-| settle | settle.t_us | 1 us at ss_hot | 0.88 us (ss_hot) | |
-| power | power.p_col_uw | 15 uW at tt | 9.5 uW (tt) | |
-| az_stability | stab.pm_az_deg | at least 45 deg | 91.3 deg (ff_cold) | 91.3 to 92.5 deg |
-| cm_stability | stab.pm_cm_deg, the worse of auto-zero and conversion | at least 45 deg | 88.6 deg (ff_cold) | 88.6 to 92.1 deg |
-| cm_sense (own row) | stab.cm_balance | at least 0.9 | 1.0 | 1.0 at every corner |
-| fullscale (own row) | fullscale.err_lsb, 85 C | 1 LSB | 0.40 LSB (ff_cold) | 0.01 to 0.40 LSB |
+| Row | Figure | Limit | Worst (corner) | Range over corners | From |
+|---|---|---|---|---|---|
+| codes_typ | convert.err_lsb | 1 LSB at tt | 0.49 LSB (tt) | | extracted core |
+| codes_corners | convert.err_lsb | 2 LSB | 0.61 LSB (ss_cold) | 0.49 to 0.61 LSB | extracted core |
+| offset_sigma | offset.vos_mv, sigma of 40 samples | 1.5 mV | 1.14 mV (ss_cold) | 0.90 mV (tt) to 1.14 mV | extracted core |
+| noise | noise.vn_uv, estimate from .noise and kT/C | 300 uV | 251 uV (ss_hot) | 214 to 251 uV | extracted core |
+| supply_shift | supply.shift_lsb | 1 LSB | 0.083 LSB (tt, ss_hot) | 0 to 0.083 LSB | extracted core |
+| settle | settle.t_us | 1 us at ss_hot | 0.88 us (ss_hot) | | extracted core |
+| power | power.p_col_uw | 15 uW at tt | 9.5 uW (tt) | | extracted core |
+| az_stability | stab.pm_az_deg | at least 45 deg | 91.3 deg (ff_cold) | 91.3 to 92.5 deg | extracted core |
+| cm_stability | stab.pm_cm_deg, the worse of auto-zero and conversion | at least 45 deg | 88.6 deg (ff_cold) | 88.6 to 92.1 deg | extracted core |
+| fpn_ratio | frame.fpn_ratio, 16 sensors pooled | at least 1.5 | 1.738 (sf_cold) | 1.738 to 1.740 | model |
+| dnl (stretch) | frame.dnl_lsb | 0.5 LSB | 0.18 LSB (ss_hot) | 0.14 to 0.18 LSB | model |
+| fpn_after (stretch) | frame.fpn_after_pct | 0.1 %FS | 0.032 % (ss_cold) | | model |
+| model_agree | agree.diff_lsb | 1 LSB | 1 LSB (tt, ss_hot) | 0 to 1 LSB | model against extracted core |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | RTL and model, Icarus |
+| flow_setup, flow_hold | flow slack, slow and fast Liberty, 5% derate | at least 0 | 16.79 ns, 0.10 ns | | routed controller |
+| flow_violations | routing and antenna violations | 0 | 0 | | routed controller |
+| cm_sense (own row) | stab.cm_balance | at least 0.9 | 1.0 | 1.0 at every corner | extracted core |
+| fullscale (own row) | fullscale.err_lsb, 85 C | 1 LSB | 0.40 LSB (ff_cold) | 0.01 to 0.40 LSB | extracted core |
+| fpn_synthetic (own row) | synthetic.fpn_ratio_synthetic, 3% column FPN | 1.58 to 1.88 at tt | 1.774 (tt) | | model |
+| order (own row) | order.err_lsb | 0 LSB | 0 | 0 at every corner | model, extracted switch block |
 
-At sf_cold the supply bench stopped with "timestep too small" 8.26 us into its first line
-(design note "Supply bench: time step too small at sf_cold"). After that run the bench gained
-a 1 ns step limit, and at sf_cold it then gives 0 LSB (`signoff sim signoff/notch_stripe.toml
-supply --corner sf_cold`, extracted); it has not been through the whole sign-off since. The planted fault in which both triode devices sense OUTP was caught in the same
-run.
+The model places each conversion one code above the transistors at tt and ss_hot
+(design note "Model: one code above the transistors at tt"). The routed controller has 2,603
+cells, above the plan's 2,000.
 
 Each drawn block has its own configuration with one row on the block alone. Both ended SIGNOFF
 PASS in the same CI run: zero DRC errors, an LVS match and the row on the extracted netlist.
@@ -74,9 +81,7 @@ extracted column the stab bench gives 1.52 MHz (ss_hot) to 2.03 MHz (ff_cold) in
 but the extraction gives each device whose drain and source share a net that net's whole
 Metal1 as a second junction, 25 to 27 um2 on each preamp output. `make junction`
 (`scripts/junction_check.py`) reruns the stab bench on the sign-off run's netlists with the
-drawn junctions and gives 2.01 MHz (ss_hot) to 2.63 MHz (ss_cold), 2.30 MHz at tt, on the
-CI run's netlists (run by hand after that run, whose failed sign-off stopped `make test`
-before it; design note "Column: preamp bandwidth of the drawn outputs"). `signoff/pending` keeps the
+drawn junctions, and in `make test` of the same CI run it gave 2.0 to 2.6 MHz at the five corners, all inside 2 to 3 MHz (design note "Column: preamp bandwidth of the drawn outputs"). `signoff/pending` keeps the
 bandwidth as a tool item.
 
 The records outside CI ran on commit 5c9170a, whose circuit is that of the CI run.
@@ -88,9 +93,11 @@ steps its bus by -2.6 LSB, which converts to 0 with uflow, as it must. The drift
 latch bench are diagnostics outside CI (`signoff sim sweeps/crossings.toml drift --corner C
 --at temp=85`).
 
-The benches take more than the plan's 190 CPU-minutes of analysis: `make times` on the CI
-run's folder gives 418 CPU-minutes (convert 97, fullscale 62, offset 50, supply 191, power 17,
-settle 1), with all corners sharing 8 cores.
+The benches take far more than the plan's 190 CPU-minutes of analysis: `make times` on the CI
+run's folder gives 570 CPU-minutes of ngspice analysis (supply 263, agree 89, convert 78,
+fullscale 54, offset 40, frame 30, power 16, settle 1), with all corners sharing 8 cores. The
+frame bench's Verilator frames and the flow are not in that count. The run took about 105
+minutes on this machine (13:16 to 15:00).
 
 ## Using it
 
