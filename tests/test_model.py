@@ -290,7 +290,7 @@ def test_ratio_spread_known_answer():
 
 
 def test_sampling_capacitors():
-    with open(os.path.join(CASES, "model_sample_extracted.spice"), encoding="utf-8") as handle:
+    with open(os.path.join(CASES, "model_sampling_capacitors.spice"), encoding="utf-8") as handle:
         sizes = model_params.sampling_capacitors(handle.read())
     assert sizes == {"cs": ("11.5u", "11.5u"), "cr": ("10u", "12u")}
     with open(os.path.join(CASES, "model_sample_no_cr.spice"), encoding="utf-8") as handle:

@@ -1,4 +1,4 @@
-* ns_column, extracted, sampling capacitors only
+* ns_column sampling capacitors in the form of its layout netlist, written for the test
 .subckt ns_column CH RAMP VREF PHSH PHRH PHAZH PHAZBH CLK CMP VBN VBP VBL AVDD DVDD VSS
 X9 xp xs_ps cap_cmim l=11.5u w=11.5u
 X29 xn xs_pr cap_cmim l=11.5u w=11.5u
