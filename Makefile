@@ -74,10 +74,17 @@ sim: all
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# Time each step with its children, for make times
+STEP_TIMES := build/times/steps.txt
+TIMED       = /usr/bin/time -q -a -o $(STEP_TIMES) -f "$(1) wall %e user %U sys %S"
+
 signoff: all
+	@mkdir -p $(dir $(STEP_TIMES))
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  /usr/bin/time -q -a -o $(STEP_TIMES) -f "signoff-$$name wall %e user %U sys %S" \
+	    signoff run $$config || status=1; \
 	done; exit $$status
 
 # Preamp bandwidth of the sign-off run's extracted core with the drawn junctions of devices
@@ -86,13 +93,20 @@ junction:
 	$(PYTHON) scripts/junction_check.py
 
 times:
-	$(PYTHON) scripts/bench_times.py build/signoff/notch_stripe
+	$(PYTHON) scripts/bench_times.py build
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: all pytest signoff junction times pending
+# Build, tests and sign-off, each step timed
+test:
+	@mkdir -p $(dir $(STEP_TIMES)) && rm -f $(STEP_TIMES)
+	$(call TIMED,build) $(MAKE) all
+	$(call TIMED,pytest) $(MAKE) pytest
+	$(MAKE) signoff
+	$(call TIMED,junction) $(MAKE) junction
+	$(MAKE) times pending
 
 # Records outside CI: each block's shortest bench at the crossings, and convert with mismatch
 SWEEP_JOBS    ?= 2

@@ -117,7 +117,7 @@ let trip_lsb = (trip - vref) / lsb
 echo "trip_lsb = $&trip_lsb"
 echo "search_found = $&found"
 set search_found = $&found
-rusage time
+rusage all
 
 * step from 2 LSB below the trip to 1 LSB above it, clock stopped, then one deciding edge
 let v_below = trip - 2 * lsb
@@ -139,6 +139,6 @@ let ok = $search_found * low_before * (t_cmp lt tstop)
 let delay_ns = ok * (t_cmp - t_edge) * 1e9 + (1 - ok) * 1e6
 echo "low_before = $&low_before"
 echo "delay_ns = $&delay_ns"
-rusage time
+rusage all
 .endc
 .end

@@ -80,6 +80,6 @@ echo "drift_lsb = $&drift_lsb"
 echo "xp_droop_mv = $&xp_droop_mv"
 echo "xn_droop_mv = $&xn_droop_mv"
 echo "outn_bright_v = $&outn_bright"
-rusage time
+rusage all
 .endc
 .end

@@ -92,6 +92,6 @@ save v(ch) v(cmp) v(clk) v(phaz) v(ramp)
 tran 2n 47.9u
 linearize
 wrdata fullscale.txt v(ch) v(cmp) v(clk) v(phaz) v(ramp)
-rusage time
+rusage all
 .endc
 .end

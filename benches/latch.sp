@@ -122,6 +122,6 @@ echo "p_latch_uw = $&p_latch_uw"
 * write the run on a 0.1 ns grid
 linearize v(clki) v(outp) v(outn) v(cmp) v(dvdd)
 wrdata latch.txt v(clki) v(outp) v(outn) v(cmp) v(dvdd)
-rusage time
+rusage all
 .endc
 .end

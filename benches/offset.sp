@@ -109,6 +109,6 @@ end
 * write the run at its own time points
 * linearize would fill the rest of the window after an early stop.
 wrdata offset.txt v(ramp) v(xcol.xp) v(xcol.xn) v(phazh) v(clki) v(cmp)
-rusage time
+rusage all
 .endc
 .end

@@ -181,6 +181,6 @@ end
 echo "t_fall_us = $&t_fall_us"
 echo "t_rise_us = $&t_rise_us"
 echo "t_us = $&t_us"
-rusage time
+rusage all
 .endc
 .end

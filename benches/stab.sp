@@ -316,5 +316,6 @@ foreach loop az cm_az cm_conv
     end
   end
 end
+rusage all
 .endc
 .end

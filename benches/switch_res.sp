@@ -79,5 +79,6 @@ foreach state 0 1 2 3 4 5
   end
 end
 echo "r_kohm = $&worst"
+rusage all
 .endc
 .end

@@ -218,7 +218,9 @@ def with_timing(deck):
     head, separator, tail = deck.rpartition(".endc")
     if not separator:
         raise BenchError("a deck has no .endc")
-    return f"{head}rusage time\n.endc{tail}"
+    if "rusage all" in head:
+        return deck
+    return f"{head}rusage all\n.endc{tail}"
 
 
 def capacitance_lines(nodes):
@@ -340,7 +342,7 @@ def gain_deck(header, sizes, pairs):
     lines += [".control", "set numdgt=12", "ac lin 1 1meg 1meg"]
     for k in range(pairs):
         lines += [f"let ratio{k} = imag(i(vcs{k}))/imag(i(vcr{k}))", f"print ratio{k}"]
-    lines += ["rusage time", ".endc", ".end"]
+    lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -409,7 +411,7 @@ def map_deck(header, netlist, vddh):
                 lines += [f"let {name} = v(ch{state}_{channel})", f"print {name}"]
         if step > 0:
             lines.append(f"alter vcol{step - 1} {MAP_BUS}")
-    lines += ["rusage time", ".endc", ".end"]
+    lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

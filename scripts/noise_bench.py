@@ -414,6 +414,7 @@ echo "bus = $&bus"
 echo "xp = $&xp"
 echo "xn = $&xn"
 echo "pr = $&pr"
+rusage all
 .endc
 .end
 """
@@ -449,6 +450,7 @@ alter @iq[acmag]=1
 ac lin 1 100meg 100meg
 let node_a1 = imag(1/v({NODES['a1']}))/(2*pi*frequency)
 echo "node_a1 = $&node_a1"
+rusage all
 .endc
 .end
 """
@@ -463,6 +465,7 @@ def latch_deck(netlist, trip, delta, charge):
 save v({NODES['a1']}) v({NODES['a2']}) v(xcol.outp) v(xcol.outn)
 tran 10p 20n 0 10p
 wrdata latch.txt v({NODES['a1']}) v({NODES['a2']}) v(xcol.outp) v(xcol.outn)
+rusage all
 .endc
 .end
 """
