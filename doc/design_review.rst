@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reading the specification, the p
 locked limits, working concrete cases by hand. Nothing was simulated in the review. The table
 keeps each finding with the test or run that now covers it. A second reading of the plan
 added S1 and S2. S3 and S4 were found by the first transistor runs of the whole slice. T1 to
-T12 come from reading the first transistor cut, its benches and its waveforms.
+T12 come from reading the first transistor cut, its benches and its waveforms. The second
+table holds the findings of a reading of the drawn core, the model and the sign-off run, and
+of a second reading of the plan changed after it.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +255,85 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
      - risks codes rows
      - CX from XN to VREF, equal to CR', stays in ns_sample and in the drawn column.
      - convert and full-scale benches.
+
+Drawn core, model and sign-off run
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - D2
+     - Abutted columns put one column's XN lane 2 um from its neighbour's XP lane for about
+       40 um (2.96 fF, 0.7 % of XN), so a full-scale neighbour moves a dark column by about
+       7 LSB. Every bench repeats one column's extraction, so none sees it.
+     - image crosstalk far beyond 1 LSB
+     - A VSS or VREF track at the column edge, and the whole slice extracted as one layout.
+     - Not built yet. The drawn slice carries a crosstalk row of the project's own (a dark
+       column between full-scale neighbours, 0.5 LSB).
+   * - D3
+     - The stack CS', CX, CS, CR, CR' puts XP's centroid 11 um from XN's, and XN's lane is
+       27 um longer (30.5 fF of wiring against 25.5).
+     - matching that the plan claims and the layout lacks
+     - Stack CS', CX/2, CS, CR, CX/2, CR' with lanes of equal length (see P1).
+     - Not built yet. The redrawn core is judged by LVS, the extracted XP and XN wiring within
+       5 % and at most 0.05 fF from PS to PR.
+   * - D5
+     - The full-scale bench's servo leaves d = 998.6 LSB at ff and 85 C, and a 1 LSB code
+       limit admits a 2 LSB window, so the 0.5 LSB leakage budget is not resolved.
+     - the leakage budget is unmeasured
+     - The drift as the interpolated trip less d.
+     - Not built yet. A drift row of the project's own at 0.5 LSB, 85 C, every corner.
+   * - D6
+     - The model's offset comes from the one-column deck, 0.1 to 1.4 LSB below the ramp's
+       auto-zero level, while the six-column line trips 2 to 5 LSB below it. The agreement on
+       subtracted codes sees only the fraction of that error.
+     - a model several LSB off passes
+     - The offset from a short run with the slice's input network, ramp loading and drivers,
+       and agreement on raw offset and signal counts per channel.
+     - Not built yet. The line bench keeps the model's block runs in one function of the
+       model's parameter module, which that run replaces.
+   * - D7
+     - The frame bench's DNL (0.14 to 0.18 LSB) is the histogram's sampling noise, since the
+       model has an ideal ramp, a fixed delay and a linear gain, and fpn_after leaves out the
+       drift.
+     - a figure presented as the converter's
+     - The decision delay against overdrive and the measured drift in the model, and the DNL
+       labelled as the model's floor until the ramp is on chip.
+     - Not built yet (frame bench and datasheet).
+   * - D8
+     - The level shifters rise in 0.36 to 0.75 ns and fall in 2.1 to 2.8 ns, so PHAZBH turns
+       the dummies on 1.5 to 2 ns before PHAZH opens the switches. The release step is
+       positive in all 40 ss_cold samples (0.54 to 1.18 mV).
+     - the dummies do not cancel
+     - The dummy's edge follows the switch's, checked on the phases at the column.
+     - Not built yet. A release-step check at every corner.
+   * - P1
+     - Stacking CS', CS, CX, CR, CR' for D3 puts PS's plate beside PR's again, which cost
+       0.9 % of gain in the first drawing (1.43 fF).
+     - would fail fullscale and drift at every corner
+     - Stack CS', CX/2, CS, CR, CX/2, CR', with at most 0.05 fF from PS to PR.
+     - Not built yet (LVS, the extracted coupling, fullscale and drift rows).
+   * - P2
+     - A crosstalk allowance of 0.2 fF lets two neighbours move a dark column 1 to 2 LSB.
+     - the shield would be sized too small
+     - Net differential coupling of 0.05 fF from each neighbour's PS and 0.1 fF from its XP.
+     - Not built yet (the crosstalk row on the extracted slice).
+   * - P3
+     - A ramp that held VREF on ramp_rst would auto-zero against the last line's top, and
+       every channel would flag oflow.
+     - ramp and controller each pass alone and fail together
+     - The ramp follows the controller's present encoding of ramp_rst and ramp_run.
+     - Not built yet. A bench in which ns_ctrl drives ns_ramp.
+   * - P4
+     - Gains 2 and 4 change the slope but not the start or the windows, so every code flags
+       at gain 4. The ramp cannot reach VREF + 1048 LSB inside AVDD at 1.08 V with VREF at
+       0.6 V.
+     - gain modes and full scale fail on the on-chip ramp
+     - ns_ctrl takes the gain and scales its windows, and VREF moves to 0.3 V.
+     - Not built yet (codes at gains 2 and 4, controller bench cases, ramp INL).
