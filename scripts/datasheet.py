@@ -19,10 +19,11 @@ CONFIGS = {
 # where each row's figure comes from
 MODEL_BENCHES = {"frame", "order"}
 SOURCES = {
-    "agree": "model against the extracted core",
     "logic": "controller RTL with the model, Icarus",
     "flow": "routed controller, OpenROAD",
 }
+# rows whose bench also serves rows of another source
+ROW_SOURCES = {"model_agree": "model against the extracted core"}
 EXTRACTED = "transistors, extracted core"
 MODEL = "model"
 
@@ -59,6 +60,8 @@ def limit_text(spec):
 
 
 def source(spec):
+    if spec["name"] in ROW_SOURCES:
+        return ROW_SOURCES[spec["name"]]
     bench = spec["figure"].split(".")[0]
     if bench in MODEL_BENCHES:
         return MODEL

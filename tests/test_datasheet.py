@@ -39,6 +39,11 @@ def test_limit_and_source_words():
     assert datasheet.limit_text(RATIO) == "at least 1.5"
     assert datasheet.source(RATIO) == "model"
     assert datasheet.source(NOISE) == "transistors, extracted core"
+    # the line bench serves the codes rows and the model's agreement
+    codes = {"name": "codes_typ", "figure": "line.err_lsb"}
+    agree = {"name": "model_agree", "figure": "line.agree_lsb"}
+    assert datasheet.source(codes) == "transistors, extracted core"
+    assert datasheet.source(agree) == "model against the extracted core"
     with pytest.raises(datasheet.DatasheetError):
         datasheet.limit_text({"name": "bare"})
 
