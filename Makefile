@@ -10,13 +10,13 @@ CTRL_SRC := rtl/ns_ctrl.sv rtl/ns_ctrl_cosim.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout ctrl logic flow sim test pytest signoff junction times pending crossings mismatch clean
+.PHONY: all netlists layout ctrl logic flow sim test pytest signoff times pending crossings mismatch clean
 
 all: netlists layout ctrl
 
 netlists: $(NETLISTS) $(DRAWN:%=build/cells/%.spice)
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/drawn/ns_column.spice
 
 # Netlist one leaf cell as a subcircuit, ports in pin order
 build/cells/%.spice: cells/%.sch
@@ -40,6 +40,12 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "no layout in $@"; exit 1; }
+
+# Own extraction of the column: the sign-off command's, with the drawn junctions of the devices
+# whose drain and source share a net, for which Magic gives the net's whole Metal1
+build/drawn/ns_column.spice: build/layout/ns_column.gds build/cells/ns_column.spice \
+  scripts/own_extraction.py signoff/ns_column.toml
+	$(PYTHON) scripts/own_extraction.py ns_column
 
 ctrl: build/ctrl/ns_ctrl_cosim.vvp build/ctrl/ns_ctrl_cosim_112.vvp build/ctrl/ns_ctrl_io_112.sp
 
@@ -80,11 +86,6 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# Preamp bandwidth of the sign-off run's extracted core with the drawn junctions of devices
-# whose drain and source share a net, which the extraction gives the net's whole Metal1
-junction:
-	$(PYTHON) scripts/junction_check.py
-
 times:
 	$(PYTHON) scripts/bench_times.py build/signoff/notch_stripe
 
@@ -92,7 +93,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: all pytest signoff junction times pending
+test: all pytest signoff times pending
 
 # Records outside CI: each block's shortest bench at the crossings, and convert with mismatch
 SWEEP_JOBS    ?= 2
