@@ -17,8 +17,8 @@ C {iopin.sym} -400 -80 0 0 {name=p9 lab=AVDD}
 C {iopin.sym} -400 -40 0 0 {name=p10 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1
 l=2u
-w=48u
-ng=6
+w=64u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -27,8 +27,11 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=S}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=VBN}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=T}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VSS}
-T {tail 3 uA, 3x MB1 in ns_bias;
-wide for a Vdsat near 0.1 V at 0 C} 60 -260 0 0 0.2 0.2 {}
+T {tail 4 uA, 4x MB1 in ns_bias for the noise;
+8 um fingers as MB1's, because a thin-oxide
+NMOS in weak inversion passes more current
+per um at a larger finger width.
+Wide for a Vdsat near 0.1 V at 0 C} 60 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 -300 0 0 {name=M2A
 l=0.5u
 w=20u
@@ -87,7 +90,7 @@ C {lab_pin.sym} 20 -40 0 1 {name=l20 lab=VSS}
 T {matched to M2B} 60 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -40 0 0 {name=M4
 l=2u
-w=24u
+w=32u
 ng=3
 m=1
 model=sg13_lv_pmos
@@ -97,13 +100,15 @@ C {lab_pin.sym} 440 -70 0 1 {name=l21 lab=AVDD}
 C {lab_pin.sym} 400 -40 0 0 {name=l22 lab=VBP}
 C {lab_pin.sym} 440 -10 0 1 {name=l23 lab=OUTN}
 C {lab_pin.sym} 440 -40 0 1 {name=l24 lab=AVDD}
-T {load 1.5 uA, 1.5x the VBP diode;
-weak inversion for a Vdsat near 0.1 V.
+T {load 2 uA, 2x the VBP diode: the noise at
+the input falls with the preamp current at
+a fixed bandwidth. Weak inversion for a
+Vdsat near 0.1 V.
 L sets the gain and, with the
 output capacitance, the bandwidth} 480 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -40 0 0 {name=M5
 l=2u
-w=24u
+w=32u
 ng=3
 m=1
 model=sg13_lv_pmos
@@ -116,7 +121,7 @@ C {lab_pin.sym} 860 -40 0 1 {name=l28 lab=AVDD}
 T {matched to M4} 900 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -40 0 0 {name=M6
 l=0.9u
-w=1.8u
+w=2.4u
 ng=3
 m=1
 model=sg13_hv_nmos
@@ -126,13 +131,14 @@ C {lab_pin.sym} 1280 -70 0 1 {name=l29 lab=T}
 C {lab_pin.sym} 1240 -40 0 0 {name=l30 lab=OUTP}
 C {lab_pin.sym} 1280 -10 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1280 -40 0 1 {name=l32 lab=VSS}
-T {triode common-mode device under the tail.
+T {triode common-mode device under the tail,
+with M7 4/3 of MB11 and MB12 for the 4 uA tail.
 Thick oxide: its threshold near the output
 level makes the sense steep, and the level
 tracks the pair's Vgs} 1320 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=M7
 l=0.9u
-w=1.8u
+w=2.4u
 ng=3
 m=1
 model=sg13_hv_nmos
@@ -227,6 +233,35 @@ C {lab_pin.sym} 820 480 0 0 {name=l58 lab=XN}
 C {lab_pin.sym} 860 510 0 1 {name=l59 lab=OUTN}
 C {lab_pin.sym} 860 480 0 1 {name=l60 lab=VSS}
 T {matched to MN1} 900 520 0 0 0.2 0.2 {}
-T {No load capacitor: the devices give each output about 75 fF, which sets 2.1 to 2.8 MHz
-from the ramp to the outputs over the corners. A MIM capacitor would add the
-capacitor corner (10 %) to the temperature spread of the output conductance.} -400 1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 480 0 0 {name=MCP
+l=1u
+w=1.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 450 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 1240 480 0 0 {name=l62 lab=OUTP}
+C {lab_pin.sym} 1280 510 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1280 480 0 1 {name=l64 lab=VSS}
+T {output capacitor, about 16 fF in inversion at
+the output level: holds the bandwidth at
+ss_hot near 2.07 MHz with the 4 uA tail} 1320 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 740 0 0 {name=MCN
+l=1u
+w=1.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 710 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} -20 740 0 0 {name=l66 lab=OUTN}
+C {lab_pin.sym} 20 770 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 20 740 0 1 {name=l68 lab=VSS}
+T {matched to MCP} 60 780 0 0 0.2 0.2 {}
+T {The output load is the devices' own capacitance and a thin-oxide MOS capacitor on each
+output (MCP, MCN), which set 2.0 to 3.0 MHz from the ramp to the outputs over the corners.
+A MOS capacitor follows the MOS corner and adds no capacitor corner to the temperature
+spread of the output conductance. Its gate leakage flows from a driven output.} -400 1060 0 0 0.3 0.3 {} -400 1060 0 0 0.3 0.3 {}

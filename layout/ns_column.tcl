@@ -335,17 +335,37 @@ foreach name {M3A M3B} {
 device M1 sg13_lv_nmos 48.0 2.0 6 10.0 [expr {$y - 0.3}]
 up M1 pair VBN
 
-# Common-mode sense
-set y [channel tail [expr {$dev(M1,bottom) - 0.3}] {S T OUTP OUTN}]
+# Last fingers of the tail and the output capacitors
+# Eight tail fingers do not fit across the column, so two of them sit in a row of their own.
+# They keep the 8 um fingers of the bias replica, whose current per um grows with the width.
+set y [channel tail [expr {$dev(M1,bottom) - 0.3}] {S T OUTP OUTN VBN}]
 foreach k {0 1 2 3 4 5 6} {
     down M1 $k tail [expr {$k % 2 ? "T" : "S"}]
 }
-riser S 9.0 {pair tail}
+set row_top [expr {$y - 0.3}]
+device MCN sg13_lv_nmos 1.3 1.0 1 3.0 $row_top
+device M1B sg13_lv_nmos 16.0 2.0 2 10.0 $row_top
+device MCP sg13_lv_nmos 1.3 1.0 1 17.0 $row_top
+up MCN tail OUTN
+up M1B tail VBN
+up MCP tail OUTP
+riser VBN 1.2 {pair tail}
+
+# Common-mode sense
+set y [channel lower [expr {$dev(M1B,bottom) - 0.3}] {S T OUTP OUTN VSS}]
+foreach k {0 1 2} {
+    down M1B $k lower [expr {$k % 2 ? "T" : "S"}]
+}
+foreach name {MCN MCP} {
+    down $name 0 lower VSS
+    down $name 1 lower VSS
+}
+riser S 9.0 {pair tail lower}
 # Each sense device sits under its output's riser, so the output lines in this channel stay short
-device M6 sg13_hv_nmos 1.8 0.9 3 14.0 [expr {$y - 0.3}]
-device M7 sg13_hv_nmos 1.8 0.9 3 6.0 [expr {$y - 0.3}]
-up M6 tail OUTP
-up M7 tail OUTN
+device M6 sg13_hv_nmos 2.4 0.9 3 14.0 [expr {$y - 0.3}]
+device M7 sg13_hv_nmos 2.4 0.9 3 6.0 [expr {$y - 0.3}]
+up M6 lower OUTP
+up M7 lower OUTN
 
 # Loads
 set y [channel sense [expr {$dev(M6,bottom) - 0.3}] {T VSS VBP}]
@@ -354,10 +374,10 @@ foreach name {M6 M7} {
         down $name $k sense [expr {$k % 2 ? "VSS" : "T"}]
     }
 }
-riser T 11.0 {tail sense}
+riser T 11.0 {tail lower sense}
 set load_top [expr {$y - 0.6}]
-device M4 sg13_lv_pmos 24.0 2.0 3 5.1 $load_top
-device M5 sg13_lv_pmos 24.0 2.0 3 14.9 $load_top
+device M4 sg13_lv_pmos 32.0 2.0 3 5.1 $load_top
+device M5 sg13_lv_pmos 32.0 2.0 3 14.9 $load_top
 up M4 sense VBP
 up M5 sense VBP
 set load_bottom [expr {min($dev(M4,bottom), $dev(M5,bottom))}]
@@ -371,8 +391,8 @@ foreach name {M4 M5} net {OUTN OUTP} {
         down $name $k load [expr {$k % 2 ? "AVDD" : $net}]
     }
 }
-riser OUTN 4.4 {input pair tail load}
-riser OUTP 15.6 {input pair tail load}
+riser OUTN 4.4 {input pair tail lower load}
+riser OUTP 15.6 {input pair tail lower load}
 set row_top [expr {$y - 0.3}]
 device MX2 sg13_lv_nmos 0.25 0.13 1 5.3 $row_top
 device MI1 sg13_lv_nmos 0.5 0.5 1 6.6 $row_top
@@ -537,7 +557,7 @@ foreach {first last supply chan} [list M4 M5 AVDD load MR3 MR4 AVDD reset MP1 MP
 rect psd 19.4 [expr {$bottom + 0.3}] 19.9 [expr {$line(top,VSS) + 0.3}]
 rect psc 19.55 [expr {$bottom + 0.45}] 19.75 [expr {$line(top,VSS) + 0.15}]
 rect metal1 19.45 [expr {$bottom + 0.3}] 19.85 [expr {$line(top,VSS) + 0.3}]
-foreach chan {top stage1 set sense} {
+foreach chan {top lower stage1 set sense} {
     cut via1 19.65 $line($chan,VSS)
 }
 
