@@ -253,3 +253,19 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
      - risks codes rows
      - CX from XN to VREF, equal to CR', stays in ns_sample and in the drawn column.
      - convert and full-scale benches.
+   * - D1
+     - Magic gives each device whose drain and source share a net that net's whole Metal1 as
+       a junction: 27.2 um² on OUTP, 25.2 on OUTN, 11.7 on XP and XN, 3.4 and 4.1 on the
+       latch's X1 and X2. On that netlist the noise row read 250.6 uV at ss_hot instead of
+       285.3 uV with the drawn junctions, and the preamp bandwidth 1.52 MHz instead of
+       2.12 MHz.
+     - a locked figure 11 % optimistic
+     - The drawn blocks are signed off on the own extraction, the command's netlist with the
+       tied devices' junctions set from the drawn diffusion at build time (ns_switch6 has no
+       such device). The preamp bandwidth is a row of the project's own, and the preamp runs
+       at 4 uA with a MOS capacitor on each output, which wins the noise back (design note
+       "Preamp: noise margin on the drawn junctions").
+     - Every extracted row runs on the own extraction. ``preamp_bandwidth`` (``stab.bw_hz``,
+       2 to 3 MHz): 2.06 (ss_hot) to 2.65 MHz (ss_cold). Noise: 211.6 to 253.1 uV (ss_hot),
+       ``signoff sim`` on commit 39fb147. pytest of the junction edit, a garbled line
+       included.

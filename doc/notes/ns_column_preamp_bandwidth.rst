@@ -23,9 +23,9 @@ Three loads on each output add up to that figure:
    that terminal the whole Metal1 area and perimeter of the output net. The extracted
    netlist therefore simulates OUTN's 30 um² and 241 um of Metal1 as the source junction of
    one finger of MN2, and OUTP's likewise on MN1. The same error puts XP's and XN's Metal1
-   (10.8 um²) on MD1 and MD2, and X1's and X2's on MX2 and MX1. It does not lie in the
-   project's files, and it makes every extracted figure that depends on OUTP and OUTN
-   pessimistic.
+   (10.8 um²) on MD1 and MD2, and X1's and X2's on MX2 and MX1. The extra junction slows
+   the outputs, so the bandwidth read low and the noise figure read optimistic: 250.6 uV at
+   ss_hot on that netlist, against about 280 uV with the drawn junctions.
 
 You can size each part by editing a copy of the extracted netlist and running
 ``scripts/stab_bench.py`` on it with the ``SIGNOFF_*`` variables of a bench run. At tt,
@@ -90,22 +90,36 @@ preamp, a stability bench that tells the neutralisers from the triode devices wh
 the gates on the outputs, and new runs of the noise, offset and conversion benches. It has
 not been done. The bandwidth is therefore still short of 2 MHz at tt and ss_hot.
 
-Check with the drawn junctions
-------------------------------
+Own extraction with the drawn junctions
+---------------------------------------
 
-The false junction comes from the sign-off command's extraction, not from the layout, so it
-stays open in ``signoff/pending`` as a tool item. ``make junction`` (``scripts/junction_check.py``)
-stands in for the bandwidth. After ``signoff run signoff/notch_stripe.toml`` it takes each
-corner's netlist of the stability bench, gives every device whose drain and source share a net
-the drawn area and perimeter of its other terminal, and runs ``scripts/stab_bench.py`` on that
-copy. The bench fails outside 2 to 3 MHz. The copy of the other terminal can count a shared
-strip twice, so it errs towards more capacitance. On the stability runs of commit 7a33cfb
-(``signoff sim signoff/notch_stripe.toml stab``, extracted) it gives:
+The drawn column is signed off on the project's own extraction (``extracted`` of ns_column in
+``signoff/notch_stripe.toml`` and ``signoff/ns_column.toml``). ``make layout`` runs
+``scripts/own_extraction.py``, which takes ``signoff extract`` of the column and gives every
+device whose drain and source share a net the junctions of its drawn diffusion, and writes
+``build/drawn/ns_column.spice``. It prints the area and perimeter of each such device before
+and after. The fingers of one device carry every drawn strip but one end strip, and the kit's
+cells draw both end strips alike, so a false terminal takes the narrowest drawn strip of its
+device. A finger whose source has no area gets its strip moved to the source, because the
+kit's model recomputes both junctions of a finger whose ``as`` is 0. Each output then carries
+exactly the three strips of its neutraliser (6.48 um²). ns_switch6 has no device with drain
+and source on one net, so its extraction is used as the command writes it.
 
-=======  ==============  ======================
-Corner   bw_hz as run    bw_hz, drawn junctions
-=======  ==============  ======================
-tt       1.78 MHz        2.30 MHz
-ss_hot   1.52 MHz        2.01 MHz
-ss_cold  2.01 MHz        2.63 MHz
-=======  ==============  ======================
+The earlier hand check copied the other terminal of each finger and left the fingers with
+``as = 0`` to the model, so it counted 3 to 6 um² too much on each output, and its 2.01 to
+2.63 MHz read low. On the own extraction of the column of this note (commit c7aef94,
+``signoff sim signoff/notch_stripe.toml stab``) the bench gives:
+
+=======  ========
+Corner   bw_hz
+=======  ========
+tt       2.42 MHz
+ss_hot   2.12 MHz
+ss_cold  2.77 MHz
+ff_cold  2.71 MHz
+sf_cold  2.76 MHz
+=======  ========
+
+The bandwidth is now the project's own row ``preamp_bandwidth`` (``stab.bw_hz``, 2 to 3 MHz
+at every corner). The preamp was then changed for the noise row (design note "Preamp: noise
+margin on the drawn junctions"), which gives 2.06 to 2.65 MHz.

@@ -76,13 +76,17 @@ of the input pair's cross-connection in LVS.
 | ns_column | decision_delay, from the deciding clock edge to CMP at 1 LSB of overdrive | 40 ns | 4.99 to 6.47 ns, worst at ss_cold (CI run, `signoff run signoff/ns_column.toml`) |
 | ns_switch6 | path_res, worst path from a bus at 1.6 V, VDDH 3.0 V | 25 kohm | 9.7 to 20.2 kohm, worst at ss_hot (CI run, `signoff run signoff/ns_switch6.toml`) |
 
-The plan's preamp bandwidth of 2 to 3 MHz holds on the schematic (2.13 to 2.79 MHz). On the
-extracted column the stab bench gives 1.52 MHz (ss_hot) to 2.03 MHz (ff_cold) in the CI run,
-but the extraction gives each device whose drain and source share a net that net's whole
-Metal1 as a second junction, 25 to 27 um2 on each preamp output. `make junction`
-(`scripts/junction_check.py`) reruns the stab bench on the sign-off run's netlists with the
-drawn junctions, and in `make test` of the same CI run it gave 2.0 to 2.6 MHz at the five corners, all inside 2 to 3 MHz (design note "Column: preamp bandwidth of the drawn outputs"). `signoff/pending` keeps the
-bandwidth as a tool item.
+Magic gives each device whose drain and source share a net that net's whole Metal1 as a
+junction, 25 to 27 um2 on each preamp output, which made the CI run's noise figure above read
+optimistic. The drawn column is therefore signed off on the project's own extraction:
+`make layout` runs `scripts/own_extraction.py`, which sets those devices' junctions from the
+drawn diffusion in the command's netlist and writes `build/drawn/ns_column.spice` (design note
+"Column: preamp bandwidth of the drawn outputs"). ns_switch6 has no such device. On that
+netlist the old preamp gave 285.3 uV at ss_hot, and the preamp now runs at 4 uA with a MOS
+capacitor on each output (design note "Preamp: noise margin on the drawn junctions"). With it
+`signoff sim` gives 211.6 to 253.1 uV (ss_hot) for the noise row and 2.06 (ss_hot) to
+2.65 MHz (ss_cold) for the project's own row `preamp_bandwidth` (`stab.bw_hz`, 2 to 3 MHz at
+every corner), on the extracted core. The CI run above predates both changes.
 
 The records outside CI ran on commit 5c9170a, whose circuit is that of the CI run.
 `make crossings` (doc/crossings.rst) gives every block's row at the seven crossings, with the
