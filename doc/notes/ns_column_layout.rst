@@ -7,7 +7,7 @@ runs it in batch mode and writes ``build/layout/ns_column.gds``. The schematic t
 compares it with is ``build/cells/ns_column.spice``, the netlists of ns_sample, ns_preamp
 and ns_latch followed by ``spice/ns_column.sp``.
 
-The column is 20 um wide and 169.1 um high. Its top edge is at y = 0 and the block lies
+The column is 20 um wide and 185.1 um high. Its top edge is at y = 0 and the block lies
 below it, so ns_switch6 at its 20 um pitch sits on top of six columns with each CHk pin on
 the CH pin of its column.
 
@@ -24,8 +24,9 @@ From the top, the column holds:
 #. the auto-zero switches, their dummies and the neutralising devices, mirrored about the
    centre line (MS1, MD1, MN1 on the left, MN2, MD2, MS2 on the right);
 #. the input pair, four halves of W 20 um in the order M2A, M3A, M3B, M2B (ABBA);
-#. the tail M1, the triode sense devices M6 and M7 (M7 on the left under OUTN's riser, M6 on
-   the right under OUTP's), and the loads M4 and M5 in one well;
+#. six fingers of the tail M1, then its last two fingers (M1B) between the output
+   capacitors MCN and MCP, the triode sense devices M6 and M7 (M7 on the left under OUTN's
+   riser, M6 on the right under OUTP's), and the loads M4 and M5 in one well;
 #. the latch, in the middle of the column: the first stage, the reset and cross-coupled
    PMOS on AVDD, the inverters and set devices, and the output stage on DVDD.
 

@@ -112,5 +112,19 @@ sf_cold  213.8     26.8         2.63 MHz   32.9       89.9        68.9        11
 =======  ========  ===========  =========  =========  ==========  ==========  ==========
 
 The auto-zero phase margin is 91.2 to 92.9 deg and ``cm_balance`` is 1 at every corner.
-The preamp draws 1 uA more, about 1.2 uW per column at tt, which the power row has not yet
-been run with.
+The other rows that the preamp reaches were run once on the same commit:
+
+==============================================  ==========================================
+Run                                             Figure
+==============================================  ==========================================
+offset, 40 samples at tt and ss_cold            sigma 0.62 mV (tt), 0.93 mV (ss_cold)
+settle at ss_hot                                0.881 us
+``signoff run signoff/ns_column.toml``          SIGNOFF PASS, DRC and LVS clean, decision
+                                                delay 3.97 (ff_cold) to 5.04 ns (ss_cold),
+                                                the centroid fault caught by LVS
+stab at tt with the cm_sense fault applied      ``cm_balance`` 0.5, so the row catches it
+==============================================  ==========================================
+
+The line bench (codes, supply, power and agreement), the full-scale bench and the model's
+benches were not run on this commit. The preamp draws 1 uA more, about 1.2 uW per column
+at tt.

@@ -68,7 +68,7 @@ cells, above the plan's 2,000.
 
 Each drawn block has its own configuration with one row on the block alone. Both ended SIGNOFF
 PASS in the same CI run: zero DRC errors, an LVS match and the row on the extracted netlist.
-ns_column is 20 um wide and 169.1 um high, and its configuration also catches the planted swap
+ns_column is 20 um wide and 185.1 um high (169.1 um in the CI run, before the preamp change), and its configuration also catches the planted swap
 of the input pair's cross-connection in LVS.
 
 | Block | Row | Limit | Figure |
