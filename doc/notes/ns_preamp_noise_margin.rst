@@ -123,8 +123,9 @@ settle at ss_hot                                0.881 us
                                                 delay 3.97 (ff_cold) to 5.04 ns (ss_cold),
                                                 the centroid fault caught by LVS
 stab at tt with the cm_sense fault applied      ``cm_balance`` 0.5, so the row catches it
+power bench at tt                               10.46 uW per column (9.5 uW in the CI run)
 ==============================================  ==========================================
 
-The line bench (codes, supply, power and agreement), the full-scale bench and the model's
-benches were not run on this commit. The preamp draws 1 uA more, about 1.2 uW per column
-at tt.
+The power bench is the one of the CI run, which the locked power row no longer reads. The
+line bench (codes, supply, power and agreement), the full-scale bench and the model's
+benches were not run on this commit.
