@@ -245,11 +245,8 @@ of a second reading of the plan changed after it.
      - risks noise
      - The ramp-to-output bandwidth is set by the preamp's own output capacitance, with
        neutralising devices that cancel the pair's gate-drain feedback onto XP and XN.
-     - stab bench prints ``bw_hz`` at every corner: 2.13 to 2.79 MHz on the schematic and
-       1.52 (ss_hot) to 2.03 MHz (ff_cold) on the extracted column, whose extraction gives
-       the neutralisers the outputs' whole Metal1 as a junction. ``make junction`` reruns the
-       bench with the drawn junctions (2.01 MHz at ss_hot, 2.30 MHz at tt), and
-       ``signoff/pending`` keeps the row as a tool item; noise bench at every corner.
+     - The stab bench's ``bw_hz`` is the row ``preamp_bandwidth`` (2 to 3 MHz at every corner)
+       on the own extraction of the column (see D1), and the noise bench runs at every corner.
    * - T12
      - Without CX, XN holds about half of XP's capacitance once PR floats.
      - risks codes rows
@@ -268,6 +265,22 @@ Drawn core, model and sign-off run
      - Severity
      - Fix, or the reason for none
      - Test or run that covers it
+   * - D1
+     - Magic gives each device whose drain and source share a net that net's whole Metal1 as
+       a junction: 27.2 um² on OUTP, 25.2 on OUTN, 11.7 on XP and XN, 3.4 and 4.1 on the
+       latch's X1 and X2. On that netlist the noise row read 250.6 uV at ss_hot instead of
+       285.3 uV with the drawn junctions, and the preamp bandwidth 1.52 MHz instead of
+       2.12 MHz.
+     - a locked figure 11 % optimistic
+     - The drawn blocks are signed off on the own extraction, the command's netlist with the
+       tied devices' junctions set from the drawn diffusion at build time (ns_switch6 has no
+       such device). The preamp bandwidth is a row of the project's own, and the preamp runs
+       at 4 uA with a MOS capacitor on each output, which wins the noise back (design note
+       "Preamp: noise margin on the drawn junctions").
+     - Every extracted row runs on the own extraction. ``preamp_bandwidth`` (``stab.bw_hz``,
+       2 to 3 MHz): 2.06 (ss_hot) to 2.65 MHz (ss_cold). Noise: 211.6 to 253.1 uV (ss_hot),
+       ``signoff sim`` on commit 39fb147. pytest of the junction edit, a garbled line
+       included.
    * - D2
      - Abutted columns put one column's XN lane 2 um from its neighbour's XP lane for about
        40 um (2.96 fF, 0.7 % of XN), so a full-scale neighbour moves a dark column by about
