@@ -28,7 +28,7 @@ module ns_ctrl_tb_slice #(
     logic        raw        = 1'b0;
     logic [5:0]  cmp;
     logic [5:0]  model_cmp;
-    logic        phaz, phr, phs, ramp_rst, ramp_run;
+    logic        phaz, phr, phs, ramp_rst, ramp_run, cmp_en;
     logic [5:1]  sel;
     logic [10:0] dout;
     logic [2:0]  dcol;
@@ -38,17 +38,32 @@ module ns_ctrl_tb_slice #(
 
     ns_ctrl #(.SIGNAL_CLOCKS(SIGNAL_CLOCKS)) dut (
         .clk, .rst_n, .line_start, .dcs_en, .cmp, .raw,
-        .phaz, .phr, .phs, .sel, .ramp_rst, .ramp_run,
+        .phaz, .phr, .phs, .sel, .ramp_rst, .ramp_run, .cmp_en,
         .dout, .dcol, .dvalid, .uflow, .oflow
     );
+
+    // Gate the latch clock as ns_clkdrv does
+    // The driver takes cmp_en at the falling edge and passes the rising edges that follow, so
+    // every code below is converted with the latch clock stopped outside the conversions.
+    logic clock_enable;
+
+    always @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            clock_enable <= 1'b0;
+        else
+            clock_enable <= cmp_en;
+    end
 
     // Slice model and bench ramp
     // The LFSR run holds every comparator high and stops the model's clock, so that the
     // captures stay still and the 1023 lines take seconds.
     bit   comparators_high = 0;
     logic model_clk;
+    bit   latch_pulsed = 0;
 
-    assign model_clk = clk & !comparators_high;
+    assign model_clk = clk & clock_enable & !comparators_high;
+
+    always @(posedge model_clk) latch_pulsed = 1;
     assign cmp       = comparators_high ? '1 : model_cmp;
 
     ns_ramp_model ramp_source (.clk, .ramp_rst, .ramp_run, .ramp);
@@ -227,14 +242,15 @@ module ns_ctrl_tb_slice #(
     endtask
 
     // Count unknown outputs, each port on its own
-    wire [26:0] outputs = {phaz, phr, phs, sel, ramp_rst, ramp_run, dout, dcol, dvalid, uflow, oflow};
+    wire [27:0] outputs = {phaz, phr, phs, sel, ramp_rst, ramp_run, cmp_en, dout, dcol, dvalid, uflow,
+                           oflow};
     bit         reset_seen     = 0;
     int         unknown_clocks = 0;
 
     function automatic int unknown_ports();
         return int'(^phaz === 1'bx) + int'(^phr === 1'bx) + int'(^phs === 1'bx)
              + int'(^sel === 1'bx) + int'(^ramp_rst === 1'bx) + int'(^ramp_run === 1'bx)
-             + int'(^dout === 1'bx) + int'(^dcol === 1'bx) + int'(^dvalid === 1'bx)
+             + int'(^cmp_en === 1'bx) + int'(^dout === 1'bx) + int'(^dcol === 1'bx) + int'(^dvalid === 1'bx)
              + int'(^uflow === 1'bx) + int'(^oflow === 1'bx);
     endfunction
 
@@ -253,8 +269,9 @@ module ns_ctrl_tb_slice #(
         unknown_outputs += unknown;
         expect_that(unknown == 0, $sformatf("%0d outputs X or Z: %b", unknown, outputs));
         expect_that({phaz, phr, phs} === phases, $sformatf("phases %b, not %b", {phaz, phr, phs}, phases));
-        expect_that({ramp_rst, ramp_run, dvalid} === 3'b0,
-                    $sformatf("ramp_rst, ramp_run and dvalid %b, not 000", {ramp_rst, ramp_run, dvalid}));
+        expect_that({ramp_rst, ramp_run, cmp_en, dvalid} === 4'b0,
+                    $sformatf("ramp_rst, ramp_run, cmp_en and dvalid %b, not 0000",
+                              {ramp_rst, ramp_run, cmp_en, dvalid}));
         expect_that(sel === 5'b01001, $sformatf("sel %b, not the identity", sel));
         close_case(name);
     endtask
@@ -422,13 +439,29 @@ module ns_ctrl_tb_slice #(
     endtask
 
     // Check every output after every edge of one line
+    // cmp_en leads the decisions by one edge, and the gated clock must pulse exactly at the
+    // edges whose decisions a conversion counts: 45 to 92 and 118 to 117 + N.
+    function automatic bit counted_decision(input int edge_number);
+        return (edge_number >= OFFSET_FIRST && edge_number < OFFSET_FIRST + OFFSET_CLOCKS)
+            || (edge_number >= SIGNAL_FIRST && edge_number < PHS_OFF);
+    endfunction
+
     task automatic check_timing(input string name);
         logic [5:1] line_sel;
+        int         pulses;
+        latch_pulsed = 0;
+        pulses = 0;
         start_line();
         line_sel = sel;
         for (int e = 0; e <= LINE_LAST + 8; e++) begin
             if (e > 0)
                 @(negedge clk);
+            expect_that(cmp_en === counted_decision(e + 1),
+                        $sformatf("cmp_en %b after edge %0d", cmp_en, e));
+            expect_that(latch_pulsed === counted_decision(e),
+                        $sformatf("latch clock %s at edge %0d", latch_pulsed ? "pulsed" : "idle", e));
+            pulses += latch_pulsed;
+            latch_pulsed = 0;
             expect_that(phaz === (e >= 4 && e < PHAZ_OFF), $sformatf("phaz %b after edge %0d", phaz, e));
             expect_that(phr === (e >= 4 && e < PHR_OFF), $sformatf("phr %b after edge %0d", phr, e));
             expect_that(phs === (e >= 4 && e < PHS_OFF), $sformatf("phs %b after edge %0d", phs, e));
@@ -445,7 +478,10 @@ module ns_ctrl_tb_slice #(
                 take_expected("codes after the timing line", 0, 1);
         end
         expect_that(select_valid(line_sel), $sformatf("select lines %b", line_sel));
-        close_case(name);
+        expect_that(pulses == OFFSET_CLOCKS + SIGNAL_CLOCKS,
+                    $sformatf("%0d latch clock pulses in the line, expected %0d", pulses,
+                              OFFSET_CLOCKS + SIGNAL_CLOCKS));
+        close_case($sformatf("%s, %0d latch clock pulses", name, pulses));
     endtask
 
     // Step the LFSR through whole lines and compare its states

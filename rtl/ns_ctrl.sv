@@ -17,6 +17,7 @@ module ns_ctrl #(
     output logic [5:1]  sel,
     output logic        ramp_rst,
     output logic        ramp_run,
+    output logic        cmp_en,
     output logic [10:0] dout,
     output logic [2:0]  dcol,
     output logic        dvalid,
@@ -39,6 +40,9 @@ module ns_ctrl #(
     localparam int PHS_OFF       = SIGNAL_LAST + 1;
     localparam int LINE_LAST     = PHS_OFF + 1;
     localparam int DECISION_DELAY = 1;
+    // The latch clock driver takes cmp_en at the falling edge, so the gated clock runs one edge
+    // behind it.
+    localparam int CLOCK_LEAD     = 1;
 
     localparam int POSITION_BITS = $clog2(LINE_LAST + 1);
     localparam int COUNT_BITS    = 11;
@@ -120,7 +124,15 @@ module ns_ctrl #(
     assign signal_capture = position_next >= SIGNAL_FIRST + DECISION_DELAY
                          && position_next <= SIGNAL_LAST + DECISION_DELAY;
 
-    // Register phases and ramp controls from the next position
+    // Mark the edges whose latch decisions the conversions count
+    logic clock_window;
+
+    assign clock_window = (position_next >= OFFSET_FIRST - CLOCK_LEAD
+                           && position_next <= OFFSET_LAST - CLOCK_LEAD)
+                       || (position_next >= SIGNAL_FIRST - CLOCK_LEAD
+                           && position_next <= SIGNAL_LAST - CLOCK_LEAD);
+
+    // Register phases, ramp controls and the clock enable from the next position
     always_ff @(posedge clk or negedge rst_n) begin
         // Hold the column in auto-zero during reset, so no sampling plate floats at power-up
         if (!rst_n) begin
@@ -129,6 +141,7 @@ module ns_ctrl #(
             phs      <= 1'b1;
             ramp_rst <= 1'b0;
             ramp_run <= 1'b0;
+            cmp_en   <= 1'b0;
         end else begin
             phaz     <= position_next >= PHASE_ON && position_next < PHAZ_OFF;
             phr      <= position_next >= PHASE_ON && position_next < PHR_OFF;
@@ -136,6 +149,7 @@ module ns_ctrl #(
             ramp_rst <= (position_next >= PHAZ_OFF && position_next < OFFSET_FIRST)
                       || (position_next > OFFSET_LAST && position_next < SIGNAL_FIRST);
             ramp_run <= offset_window || signal_window;
+            cmp_en   <= clock_window;
         end
     end
 

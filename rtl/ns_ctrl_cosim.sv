@@ -8,7 +8,7 @@ module ns_ctrl_cosim #(
     parameter int SIGNAL_CLOCKS = 168
 ) (
     input  logic [10:0] inputs,
-    output logic [9:0]  outputs
+    output logic [10:0] outputs
 );
 
     logic       clk;
@@ -17,7 +17,7 @@ module ns_ctrl_cosim #(
     logic       dcs_en;
     logic       raw;
     logic [5:0] cmp;
-    logic       phaz, phr, phs, ramp_rst, ramp_run;
+    logic       phaz, phr, phs, ramp_rst, ramp_run, cmp_en;
     logic [5:1] sel;
     logic [10:0] dout;
     logic [2:0] dcol;
@@ -27,12 +27,15 @@ module ns_ctrl_cosim #(
     assign {clk, rst_n, line_start, dcs_en, raw} = inputs[10:6];
     assign cmp = {inputs[0], inputs[1], inputs[2], inputs[3], inputs[4], inputs[5]};
     // Send every output inverted, so that the low outputs d_cosim holds at the operating point
-    // reach the slice as phases and selects high, the reset state in which no plate floats
-    assign outputs = ~{phaz, phr, phs, sel[1], sel[2], sel[3], sel[4], sel[5], ramp_rst, ramp_run};
+    // reach the slice as phases and selects high, the reset state in which no plate floats.
+    // cmp_en takes the last node and the same inversion, so CMPEN is high at the operating
+    // point and falls once the reset reaches the outputs.
+    assign outputs = ~{phaz, phr, phs, sel[1], sel[2], sel[3], sel[4], sel[5], ramp_rst, ramp_run,
+                       cmp_en};
 
     ns_ctrl #(.SIGNAL_CLOCKS(SIGNAL_CLOCKS)) core (
         .clk, .rst_n, .line_start, .dcs_en, .cmp, .raw,
-        .phaz, .phr, .phs, .sel, .ramp_rst, .ramp_run,
+        .phaz, .phr, .phs, .sel, .ramp_rst, .ramp_run, .cmp_en,
         .dout, .dcol, .dvalid, .uflow, .oflow
     );
 

@@ -132,6 +132,10 @@ def test_cosim_wrapper(tmp_path, signal_clocks):
         ("ramp_run_44", "ramp_run", 0, 44), ("ramp_run_60", "ramp_run", 0, 60),
         ("ramp_rst_60", "ramp_rst", 0, 60), ("phs_last", "phs", 0, phs_off - 1),
         ("phs_off", "phs", 0, phs_off),
+        ("cmp_en_43", "cmp_en", 0, 43), ("cmp_en_44", "cmp_en", 0, 44),
+        ("cmp_en_91", "cmp_en", 0, 91), ("cmp_en_92", "cmp_en", 0, 92),
+        ("cmp_en_116", "cmp_en", 0, 116), ("cmp_en_117", "cmp_en", 0, 117),
+        ("cmp_en_last", "cmp_en", 0, phs_off - 2), ("cmp_en_off", "cmp_en", 0, phs_off - 1),
     ]
     samples += [(f"sel{k}_reset", f"sel{k}", 0, -1) for k in range(1, 6)]
     samples += [(f"sel{k}_l0", f"sel{k}", 0, 10) for k in range(1, 6)]
@@ -153,10 +157,10 @@ ain [clk rstn line_start dcs_en raw cmp0 cmp1 cmp2 cmp3 cmp4 cmp5]
 + [d_clk d_rstn d_line d_dcs d_raw d_cmp0 d_cmp1 d_cmp2 d_cmp3 d_cmp4 d_cmp5] bridge_in
 .model bridge_in adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=10p fall_delay=10p
 actrl [d_clk d_rstn d_line d_dcs d_raw d_cmp0 d_cmp1 d_cmp2 d_cmp3 d_cmp4 d_cmp5]
-+ [d_phaz d_phr d_phs d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_ramp_rst d_ramp_run] controller
++ [d_phaz d_phr d_phs d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_ramp_rst d_ramp_run d_cmp_en] controller
 .model controller d_cosim simulation="ivlng" delay=300p sim_args=["{image}"]
-aout [d_phaz d_phr d_phs d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_ramp_rst d_ramp_run]
-+ [phaz phr phs sel1 sel2 sel3 sel4 sel5 ramp_rst ramp_run] bridge_out
+aout [d_phaz d_phr d_phs d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_ramp_rst d_ramp_run d_cmp_en]
++ [phaz phr phs sel1 sel2 sel3 sel4 sel5 ramp_rst ramp_run cmp_en] bridge_out
 * The wrapper sends its outputs inverted
 .model bridge_out dac_bridge out_low={VDD} out_high=0 t_rise=100p t_fall=100p
 .control
@@ -181,6 +185,8 @@ tran 1n {stop:.1f}n
         "phaz_42": False, "ramp_rst_42": True,
         "ramp_rst_44": True, "ramp_run_44": False, "ramp_run_60": True, "ramp_rst_60": False,
         "phs_last": True, "phs_off": False,
+        "cmp_en_43": False, "cmp_en_44": True, "cmp_en_91": True, "cmp_en_92": False,
+        "cmp_en_116": False, "cmp_en_117": True, "cmp_en_last": True, "cmp_en_off": False,
     }
     # Identity after reset, line 0 in state 1 and line 1 in state 3
     expected_high.update({f"sel{k}_reset": k in (1, 4) for k in range(1, 6)})

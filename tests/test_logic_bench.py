@@ -116,7 +116,7 @@ def test_missing_summary_fails(tmp_path):
 
 
 # The reset checks alone, on the real testbench: every output of both controllers is checked in
-# reset and after it, so with no reset pulse 2 x 11 outputs are unknown twice, and each of the
+# reset and after it, so with no reset pulse 2 x 12 outputs are unknown twice, and each of the
 # four reset cases fails its four checks.
 def test_reset_checks_pass_after_reset(tmp_path):
     result = run_script(tmp_path, ["+reset_only"])
@@ -128,5 +128,5 @@ def test_reset_checks_pass_after_reset(tmp_path):
 def test_reset_checks_count_every_unknown_output(tmp_path):
     result = run_script(tmp_path, ["+reset_only", "+no_reset"])
     assert result.returncode == 0
-    assert figure_lines(result.stdout) == ["failures = 16", "unknown_outputs = 44"]
+    assert figure_lines(result.stdout) == ["failures = 16", "unknown_outputs = 48"]
     assert "logic_bench: 0 cases passed and 4 failed" in result.stdout
