@@ -2,7 +2,7 @@
 
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := ns_dcs3 ns_sample ns_preamp ns_latch ns_bias ns_lvlsh
+CELLS    := ns_dcs3 ns_sample ns_preamp ns_latch ns_bias ns_lvlsh ns_clkdrv
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 DRAWN    := ns_switch6 ns_column
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
