@@ -43,6 +43,11 @@ xwl lclk 0 cparasitic c=26.6f
 xglo avddl clko avddl avddl sg13_lv_pmos w=3.6u l=0.13u ng=24
 xwlo clko 0 cparasitic c=26.6f
 
+* start the driver's flop with its enable low
+* Its state before the first falling edge is otherwise whatever the operating point finds, and
+* the first clock pulse may pass or not.
+.nodeset v(xdrv.en)=0 v(xdrv.slv)={avdd}
+
 .control
 set num_threads=1
 save v(clk) v(cmpen) v(lclk) v(clko) v(avdd) v(dvdd) v(xdrv.en) i(vavdd) i(vdvdd) i(vavddo)

@@ -43,7 +43,7 @@ T {clock input inverter on DVDD,
 as in the phase shifters} 880 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -300 0 0 {name=Mckpd_b
 l=0.13u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -59,7 +59,7 @@ so it wins with AVDD 0.24 V above DVDD
 at ss, 0 C} 1400 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -300 0 0 {name=Mckpd
 l=0.13u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -73,7 +73,7 @@ T {pulls SCK low on the falling edge,
 sized as its twin} 1920 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -300 0 0 {name=Mckpu_b
 l=0.13u
-w=0.3u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -84,10 +84,11 @@ C {lab_pin.sym} 2400 -330 0 1 {name=l18 lab=AVDD}
 C {lab_pin.sym} 2400 -270 0 1 {name=l19 lab=SCKB}
 C {lab_pin.sym} 2400 -300 0 1 {name=l20 lab=AVDD}
 T {cross-coupled pull-up, narrow
-so that the pull-downs win} 2440 -260 0 0 0.2 0.2 {}
+so that the pull-downs win;
+its contention costs power every clock} 2440 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=Mckpu
 l=0.13u
-w=0.3u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -98,7 +99,8 @@ C {lab_pin.sym} 2920 -330 0 1 {name=l22 lab=AVDD}
 C {lab_pin.sym} 2920 -270 0 1 {name=l23 lab=SCK}
 C {lab_pin.sym} 2920 -300 0 1 {name=l24 lab=AVDD}
 T {cross-coupled pull-up, narrow
-so that the pull-downs win} 2960 -260 0 0 0.2 0.2 {}
+so that the pull-downs win;
+its contention costs power every clock} 2960 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mckbuf_p
 l=0.13u
 w=1u
@@ -476,8 +478,8 @@ C {lab_pin.sym} 1880 1200 0 1 {name=l136 lab=AVDD}
 T {slave keeper switch, closed while CLK is high} 1920 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2380 1200 0 0 {name=Mgate_pa
 l=0.13u
-w=2.24u
-ng=2
+w=1.12u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -486,11 +488,11 @@ C {lab_pin.sym} 2360 1200 0 0 {name=l137 lab=CK}
 C {lab_pin.sym} 2400 1170 0 1 {name=l138 lab=AVDD}
 C {lab_pin.sym} 2400 1230 0 1 {name=l139 lab=GATEB}
 C {lab_pin.sym} 2400 1200 0 1 {name=l140 lab=AVDD}
-T {gate, the PMOS of sg13g2_nand2_2} 2440 1240 0 0 0.2 0.2 {}
+T {gate PMOS, as in sg13g2_nand2_1} 2440 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1200 0 0 {name=Mgate_pb
 l=0.13u
-w=2.24u
-ng=2
+w=1.12u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -499,11 +501,11 @@ C {lab_pin.sym} 2880 1200 0 0 {name=l141 lab=EN}
 C {lab_pin.sym} 2920 1170 0 1 {name=l142 lab=AVDD}
 C {lab_pin.sym} 2920 1230 0 1 {name=l143 lab=GATEB}
 C {lab_pin.sym} 2920 1200 0 1 {name=l144 lab=AVDD}
-T {gate, the PMOS of sg13g2_nand2_2} 2960 1240 0 0 0.2 0.2 {}
+T {gate PMOS, as in sg13g2_nand2_1} 2960 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=Mgate_na
 l=0.13u
-w=2.96u
-ng=2
+w=1.48u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -513,12 +515,13 @@ C {lab_pin.sym} 320 1470 0 1 {name=l146 lab=GATEB}
 C {lab_pin.sym} 320 1530 0 1 {name=l147 lab=GSTK}
 C {lab_pin.sym} 320 1500 0 1 {name=l148 lab=VSS}
 T {CK on the device at the output;
-the stack of two pulls down
-as the sg13g2_inv_2 did} 360 1540 0 0 0.2 0.2 {}
+half of sg13g2_nand2_2, since LCLK
+still switches faster than with the kit's
+inverters and CK toggles every clock} 360 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 1500 0 0 {name=Mgate_nb
 l=0.13u
-w=2.96u
-ng=2
+w=1.48u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
