@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reading the specification, the p
 locked limits, working concrete cases by hand. Nothing was simulated in the review. The table
 keeps each finding with the test or run that now covers it. A second reading of the plan
 added S1 and S2. S3 and S4 were found by the first transistor runs of the whole slice. T1 to
-T12 come from reading the first transistor cut, its benches and its waveforms.
+T12 come from reading the first transistor cut, its benches and its waveforms. D rows come
+from the review of the drawn core, the model and the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +254,17 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
      - risks codes rows
      - CX from XN to VREF, equal to CR', stays in ns_sample and in the drawn column.
      - convert and full-scale benches.
+   * - D9
+     - The first latch clock inverter sits on AVDD with a DVDD-level input: 1.37 uA static at
+       ff, 85 C, AVDD 1.32 V, DVDD 1.08 V (9 nA with equal supplies), and a clock edge that
+       depends on the split.
+     - power at the split crossing
+     - ns_clkdrv shifts CLK and CMPEN from DVDD to AVDD in cross-coupled shifters, takes
+       CMPEN at the falling edge and gates the clock on AVDD. ns_ctrl's ``cmp_en`` runs the
+       latch clock at the counted decisions only (edges 45 to 92 and 118 to 117 + N), and
+       the clock idles low, the latch's reset. The stopped latch draws its tail current in
+       reset, so the gating saves neither power nor time points.
+     - Driver bench at every locked corner and crossing (``sweeps/crossings.toml``,
+       ``clkdrv``): leakage only, 39 nA from AVDD and 6 nA from DVDD at the split crossing,
+       ``gate_ok`` 1 everywhere; the controller's Icarus bench checks ``cmp_en`` and a gated
+       model clock; convert, offset and power at tt (design note "Latch clock driver").

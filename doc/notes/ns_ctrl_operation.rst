@@ -20,6 +20,7 @@ cmp[5:0]                     in    comparator outputs, channel order
 raw                          in    1 sends the raw signal count instead of the difference
 phaz, phr, phs, sel[5:1]     out   phases and switch state
 ramp_rst, ramp_run           out   ramp generator controls
+cmp_en                       out   latch clock enable for ns_clkdrv
 dout[10:0], dcol[2:0]        out   code and its column
 dvalid, uflow, oflow         out   code strobe and range flags
 ============================ ===== =====================================================
@@ -44,8 +45,16 @@ phr             4                            40
 phs             4                            118 + N (246 with N = 128)
 ramp_rst        42 and 93                    45 and 118
 ramp_run        45 and 118                   93 and 118 + N
+cmp_en          44 and 117                   92 and 117 + N
 dvalid          120 + N (248)                126 + N (254)
 =============== ============================ ===========================================
+
+``cmp_en`` runs one edge ahead of the decisions that the conversions count, because the
+latch clock driver (ns_clkdrv) takes it at the falling edge and passes the rising edges that
+follow. The latch therefore decides at edges 45 to 92 and 118 to 117 + N only, and its
+clock idles low (stage 1 in reset) through the select, auto-zero and transfer phases. The
+captures at edges 93 and 118 + N read the last decision, which the latch's static second
+stage holds while the clock is stopped.
 
 While ``ramp_rst`` is high the ramp must sit at its start (VREF - 24 LSB), and while
 ``ramp_run`` is high it rises one LSB per clock. With both low (idle and auto-zero) it sits
@@ -135,7 +144,7 @@ instance's vector to its top bit, so the nodes go in this order:
 Vector  Nodes, first to last
 ======= ===================================================================
 inputs  clk rst_n line_start dcs_en raw cmp0 cmp1 cmp2 cmp3 cmp4 cmp5
-outputs phaz phr phs sel1 sel2 sel3 sel4 sel5 ramp_rst ramp_run
+outputs phaz phr phs sel1 sel2 sel3 sel4 sel5 ramp_rst ramp_run cmp_en
 ======= ===================================================================
 
 The wrapper prints one log line at every line start and one for every code:
@@ -152,11 +161,13 @@ Benches use the subcircuit ``ns_ctrl_io`` in ``spice/ns_ctrl_io.sp``:
 .. code-block:: text
 
    xctrl CLK RSTN LINE_START DCS_EN RAW CMP0 CMP1 CMP2 CMP3 CMP4 CMP5
-   + PHAZ PHR PHS SEL1 SEL2 SEL3 SEL4 SEL5 DVDD VSS ns_ctrl_io
+   + PHAZ PHR PHS SEL1 SEL2 SEL3 SEL4 SEL5 CMPEN DVDD VSS ns_ctrl_io
 
-The inputs pass through ``adc_bridge`` at DVDD/2 and the outputs through ``dac_bridge``
-(100 ps edges) onto kit buffers on DVDD (sg13g2_buf_2 for PHAZ, sg13g2_buf_1 for the
-others). The controller's outputs change 0.3 ns after the clock crosses DVDD/2, plus the
+The wrapper sends every output inverted, ``cmp_en`` included as the last bit (bit 0) of the
+output vector. The inputs pass through ``adc_bridge`` at DVDD/2 and the outputs through
+``dac_bridge`` (100 ps edges) onto kit inverters on DVDD (sg13g2_inv_2 for PHAZ,
+sg13g2_inv_1 for the others and for CMPEN). CMPEN is therefore high at the operating point
+and falls when the reset reaches the outputs. The controller's outputs change 0.3 ns after the clock crosses DVDD/2, plus the
 buffer delay. Note the following when you write a deck:
 
 * The deck must ``.include sg13g2_stdcell.spice`` and run ``make ctrl`` first.
@@ -177,6 +188,8 @@ LSB at edge 94, which gives code n. The channels carry offsets of -3.75, 4.25, -
 1.25 and -10.75 LSB and decision delays of 5.0 to 6.5 ns, with no noise. Because every
 threshold then lies a quarter LSB from a count, the testbench predicts each trip from the
 offset and the step, and it fails a case whose threshold falls within 0.05 LSB of a count.
+The model's clock is gated by ``cmp_en`` as ns_clkdrv gates the latch clock (taken at the
+falling edge), so every code case runs with the clock stopped outside the conversions.
 While the LFSR runs through its period, the comparators are held high and the model's clock
 is stopped.
 
@@ -193,7 +206,7 @@ The bench takes about 60 to 75 CPU-seconds, most of it in the frame.
 Case                        Checked
 =========================== ======================================================
 reset                       every output known in reset and after it, phases,
-                            ramp controls and dvalid, identity state
+                            ramp controls, cmp_en and dvalid, identity state
 two lines                   codes restored with their own line's state while the
                             next line runs in another state, each code at edge 0
                             to 5 of the next line
@@ -212,7 +225,8 @@ captures                    each channel's Gray offset and signal capture after
                             every line
 Gray count                  the count after every edge of every line, one bit
                             changing per step
-line timing (N = 168)       every output after every edge of one line
+line timing (N = 168)       every output after every edge of one line, and the
+                            gated clock at exactly the 216 counted edges
 LFSR                        1023 distinct values, the x^10 + x^7 + 1 sequence and
                             its state mod 6, spread 170/171/171/171/170/170
 unknown outputs             no output X or Z at any clock after reset
@@ -223,8 +237,8 @@ and then the wrapper in a plain ngspice deck with ideal bridges, where it checks
 order, the phases and the twelve log lines of two lines, once with the default image and once
 with the supply bench's 112-clock image. ``tests/test_logic_bench.py`` checks the script's
 summary parser and its exit paths, and runs the reset cases alone (``+reset_only``). With
-``+no_reset`` added, both controllers stay unreset and the known answer is 44 unknown outputs
-(2 controllers, 11 ports, 2 checks) and 16 failed checks.
+``+no_reset`` added, both controllers stay unreset and the known answer is 48 unknown outputs
+(2 controllers, 12 ports, 2 checks) and 16 failed checks.
 
 The planted fault ``lfsr_tap`` (``tests/faults/lfsr_tap.patch``) moves the LFSR's feedback
 tap from bit 6 to bit 7, which gives x^10 + x^8 + 1 with a period of 42 from the reset value.
