@@ -120,7 +120,8 @@ at tt, since the shifter and the flop's clocks switch on every edge.
 Results in the slice
 --------------------
 
-The convert line steps the buses by 16.5, 52.5 and 88.5 LSB. Every figure below is from ``signoff sim signoff/notch_stripe.toml BENCH --corner tt`` on
+The convert line steps the buses by 16.5, 52.5 and 88.5 LSB. Every figure below is from ``signoff sim signoff/notch_stripe.toml BENCH --corner tt`` (and
+``--corner ss_cold`` for the offset, the row's other corner) on
 the extracted ns_column and ns_switch6 with the other cells as schematics, once with the kit
 inverters (commit 2fd20cf) and once with ns_clkdrv, each run with ``rusage all`` in a copy
 of the deck. The analysis times are single-thread CPU seconds on a shared machine and move
@@ -137,6 +138,8 @@ convert Newton iterations                 165144               176051
 convert analysis time                     524 s                591 s
 offset.vos_mv, mean and sigma of 40       -0.10, 0.90 mV       -0.01, 0.82 mV
 offset.release_mv, mean of 40             0.30 mV              0.74 mV
+offset.vos_mv at ss_cold, mean and sigma   -0.67, 1.13 mV       -0.52, 0.95 mV
+offset.release_mv at ss_cold, mean         0.86 mV              0.71 mV
 power.p_col_uw                            9.52 uW              9.94 uW
 power, AVDD and DVDD of the slice         56.54, 0.11 uW       58.95, 0.25 uW
 power time points, Newton iterations      42483, 155256        44422, 166886
@@ -150,8 +153,10 @@ bin edge (the convert levels share one fraction, so a small shift moves codes in
 first cut of the driver, with a gate twice as large and a wider clock shifter, moved all six
 codes by one in the same way for a shift of 0.05 to 0.06 LSB. The offset bench now drives the column
 through ns_clkdrv as well. Its mismatch draws differ from the earlier run because the cell
-adds devices to the netlist, so the samples are compared as sets. The mean moved by 0.1 mV
-and the sigma by 0.08 mV, both within the standard error of 40 samples (0.14 and 0.10 mV).
+adds devices to the netlist, so the samples are compared as sets. At tt the mean moved
+by 0.1 mV and the sigma by 0.08 mV, both within the standard error of 40 samples (0.14 and
+0.10 mV). At ss_cold the sigma fell by 0.19 mV, about 1.1 times the standard error of the
+difference between two independent sets of 40 (0.17 mV), and the mean moved by 0.15 mV.
 The release step is larger because the latch no longer kicks back onto the preamp outputs at
 the release, but the trip, which is the figure, does not follow it.
 
@@ -186,8 +191,9 @@ point anyway, so a pulse before the first falling edge does no harm there.
 Not run
 -------
 
-The slice benches ran at tt only. Supply, agree, full scale, noise, settle and the other
-corners of convert, offset and power were not run with the new cell. The full-scale, settle,
+The slice benches ran at tt only, and the offset bench also at ss_cold. Supply, agree, frame,
+full scale, noise, settle and the other corners of convert, offset and power were not run
+with the new cell. The full-scale, settle,
 stab, latch and column delay decks keep their own copies of the kit inverters, because they
 instantiate neither ns_slice nor ns_ctrl_io. The line bench that the locked rows now name was
 not run. ns_clkdrv has no layout.
