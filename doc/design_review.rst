@@ -326,6 +326,20 @@ Drawn core, model and sign-off run
      - the dummies do not cancel
      - The dummy's edge follows the switch's, checked on the phases at the column.
      - Not built yet. A release-step check at every corner.
+   * - D9
+     - The first latch clock inverter sits on AVDD with a DVDD-level input: 1.37 uA static at
+       ff, 85 C, AVDD 1.32 V, DVDD 1.08 V (9 nA with equal supplies), and a clock edge that
+       depends on the split.
+     - power at the split crossing
+     - ns_clkdrv shifts CLK and CMPEN from DVDD to AVDD in cross-coupled shifters, takes
+       CMPEN at the falling edge and gates the clock on AVDD. ns_ctrl's ``cmp_en`` runs the
+       latch clock at the counted decisions only (edges 45 to 92 and 118 to 117 + N), and
+       the clock idles low, the latch's reset. The stopped latch draws its tail current in
+       reset, so the gating saves neither power nor time points.
+     - Driver bench at every locked corner and crossing (``sweeps/crossings.toml``,
+       ``clkdrv``): leakage only, 39 nA from AVDD and 6 nA from DVDD at the split crossing,
+       ``gate_ok`` 1 everywhere; the controller's Icarus bench checks ``cmp_en`` and a gated
+       model clock; convert, offset and power at tt (design note "Latch clock driver").
    * - P1
      - Stacking CS', CS, CX, CR, CR' for D3 puts PS's plate beside PR's again, which cost
        0.9 % of gain in the first drawing (1.43 fF).
