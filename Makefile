@@ -41,23 +41,12 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "no layout in $@"; exit 1; }
 
-ctrl: build/ctrl/ns_ctrl_cosim.vvp build/ctrl/ns_ctrl_cosim_112.vvp build/ctrl/ns_ctrl_io_112.sp
+ctrl: build/ctrl/ns_ctrl_cosim.vvp
 
 # Icarus image that d_cosim loads
 build/ctrl/ns_ctrl_cosim.vvp: $(CTRL_SRC)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s ns_ctrl_cosim $(CTRL_SRC)
-
-# Image with a 112-clock signal conversion for the supply bench, whose codes lie near 64
-build/ctrl/ns_ctrl_cosim_112.vvp: $(CTRL_SRC)
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s ns_ctrl_cosim -Pns_ctrl_cosim.SIGNAL_CLOCKS=112 $(CTRL_SRC)
-
-# Controller subcircuit that loads it, the same circuit as spice/ns_ctrl_io.sp
-build/ctrl/ns_ctrl_io_112.sp: spice/ns_ctrl_io.sp
-	@mkdir -p $(@D)
-	sed 's#build/ctrl/ns_ctrl_cosim\.vvp#build/ctrl/ns_ctrl_cosim_112.vvp#' $< > $@
-	@grep -q 'ns_ctrl_cosim_112\.vvp' $@ || { echo "no image path in $<"; rm -f $@; exit 1; }
 
 # Controller testbench on the slice model, as the sign-off logic bench runs it
 logic: ctrl
@@ -94,7 +83,7 @@ pending:
 
 test: all pytest signoff junction times pending
 
-# Records outside CI: each block's shortest bench at the crossings, and convert with mismatch
+# Records outside CI: each block's shortest bench at the crossings, and the line with mismatch
 SWEEP_JOBS    ?= 2
 SHORT_BENCHES := lvlsh,latch,stab,settle
 CROSSINGS     := sf_lvlsh,fs_lvlsh,ff_hot_split,ff_hot_split_reverse,ss_cold_3v0,ff_wcs,ss_bcs

@@ -57,10 +57,10 @@ module agree_tb;
                      dcol, dout, uflow, oflow, ctrl.buffer_state);
     end
 
-    // Read the channels and the bus steps, run one line and its read-out
+    // Read the channels and the bus steps, run the lines and the last one's read-out
     initial begin
         string path;
-        int    file, channel, fields;
+        int    file, channel, fields, lines;
         real   offset, gain, delay;
         for (int column = 0; column < 6; column++) begin
             step[column]  = 0.0;
@@ -93,11 +93,18 @@ module agree_tb;
         if ($value$plusargs("map=%s", path))
             slice.load_map(path);
 
+        if (!$value$plusargs("lines=%d", lines))
+            lines = 1;
+        if (lines < 1)
+            $fatal(1, "agree_tb: %0d lines", lines);
+
+        // Hold line_start through all but the last line, so that each starts at the last
+        // one's end, 120 clocks past its signal conversion as in the transistor benches
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         @(negedge clk);
         line_start = 1'b1;
-        @(negedge clk);
+        repeat ((lines - 1) * (SIGNAL_CLOCKS + 120) + 1) @(negedge clk);
         line_start = 1'b0;
         repeat (SIGNAL_CLOCKS + 130) @(negedge clk);
         $display("agree_tb: done");

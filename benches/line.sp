@@ -13,23 +13,23 @@
 .param tend={(signal_clocks+118)*tclk}
 
 * levels; the gate levels are found from the calibration pixel before the transient
-* The bench sets vbus_reset, step0 to step5 (bus steps in LSB), dcs_on, a_avdd and a_dvdd.
+* The bench sets vbus_reset, step0 to step5 (bus steps in LSB), dcs_on, a_avdd, a_dvdd and
+* disturbed_line.
 .param vref=0.6
 
 * supplies: the slice's own, the pixels' and the controller side's
-* The disturbance sources are zero unless a bench sets a_avdd or a_dvdd. The second line carries
-* a 1 MHz sine on AVDD locked to its start, the fourth the same sine of opposite phase, and in both
-* DVDD drops by a_dvdd for the first half of every clock period. The first and third lines are clean.
-.param fsine=1meg
-vline2 line2 0 pwl(0 0 {t0+tline} 0 {t0+tline+1n} 1 {t0+2*tline} 1 {t0+2*tline+1n} 0)
-vline4 line4 0 pwl(0 0 {t0+3*tline} 0 {t0+3*tline+1n} 1)
+* The disturbance sources are zero unless a bench sets a_avdd or a_dvdd, and act in line
+* disturbed_line only (the first line is 1). There AVDD carries a 1 MHz sine locked to the line
+* start, and DVDD drops by a_dvdd for the first half of every clock period. The DVDD step source
+* starts with that line, so that the clean lines carry none of its breakpoints.
+.param fsine=1meg tdist={t0+(disturbed_line-1)*tline}
+vdist dist 0 pwl(0 0 {tdist} 0 {tdist+1n} 1 {tdist+tline} 1 {tdist+tline+1n} 0)
 vavdd avdd_0 0 {avdd}
-bavdd avdd_s avdd_0 v=a_avdd*(v(line2)*sin(2*pi*fsine*(time-t0-tline))
-+ - v(line4)*sin(2*pi*fsine*(time-t0-3*tline)))
+bavdd avdd_s avdd_0 v=a_avdd*v(dist)*sin(2*pi*fsine*(time-tdist))
 ravdd avdd_s avdd 1
-vdstep dstep 0 pulse(0 1 100n 0.5n 0.5n {tclk/2-0.5n} {tclk})
+vdstep dstep 0 pulse(0 1 {tdist} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 vdvdd dvdd_0 0 {vdd}
-bdvdd dvdd_s dvdd_0 v=-a_dvdd*(v(line2)+v(line4))*v(dstep)
+bdvdd dvdd_s dvdd_0 v=-a_dvdd*v(dist)*v(dstep)
 rdvdd dvdd_s dvdd 1
 vvddh vddh_s 0 {vddh}
 rvddh vddh_s vddh 1

@@ -19,10 +19,10 @@ CONFIGS = {
 # where each row's figure comes from
 MODEL_BENCHES = {"frame", "order"}
 SOURCES = {
-    "agree": "model against the extracted core",
     "logic": "controller RTL with the model, Icarus",
     "flow": "routed controller, OpenROAD",
 }
+FIGURE_SOURCES = {"line.agree_lsb": "model against the extracted core"}
 EXTRACTED = "transistors, extracted core"
 MODEL = "model"
 
@@ -59,6 +59,8 @@ def limit_text(spec):
 
 
 def source(spec):
+    if spec["figure"] in FIGURE_SOURCES:
+        return FIGURE_SOURCES[spec["figure"]]
     bench = spec["figure"].split(".")[0]
     if bench in MODEL_BENCHES:
         return MODEL

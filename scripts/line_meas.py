@@ -12,6 +12,17 @@ RELEASE_TO_COUNT = 3 * TCLK
 RELEASE_TO_TRANSFER = 51 * TCLK
 RELEASE_TO_SIGNAL = 76 * TCLK
 
+# edge positions from the line start: the release, the ramp of each conversion from its start to
+# its top, and the edges of a 168-clock line
+PHAZ_EDGE = 42
+OFFSET_RAMP = (45, 93)
+SIGNAL_RAMP = (118, 286)
+LINE_EDGES = 288
+
+# The preamp outputs are read this long ahead of each rising edge, once the last edge's kickback
+# has settled, so that both conversions read them at the same phase of the clock.
+TRIP_LEAD = 2e-9
+
 # ngspice may put its own text ahead of a $display line, so the patterns are searched
 CTRL_CODE = re.compile(
     r"ns_ctrl: col (\d+) code (\d+) uflow ([01]) oflow ([01]) state (\d+)\s*$")
@@ -93,14 +104,16 @@ def release_time(wave):
     return when
 
 
-def line_errors(wave, codes):
+def line_errors(wave, codes, t_release=None):
     """Per column: code, bus step d in LSB, and the error code - d.
 
     The reset level is read at the channel's offset decision, not at the release, because the
-    bus still recovers from Sr's kick when PHAZ falls.
+    bus still recovers from Sr's kick when PHAZ falls. t_release picks the line; the first
+    release of the run by default.
     """
     time = wave["time"]
-    t_release = release_time(wave)
+    if t_release is None:
+        t_release = release_time(wave)
     t_transfer = t_release + RELEASE_TO_TRANSFER
     t_signal = t_release + RELEASE_TO_SIGNAL
     rows = []
@@ -133,14 +146,15 @@ def line_errors(wave, codes):
     return rows
 
 
-def release_steps(wave, before=3e-9, after=6e-9):
+def release_steps(wave, t_release=None, before=3e-9, after=6e-9):
     """Release step per channel: XN alone and XP - XN referred to the input, in LSB.
 
     The ramp drop that follows the release gives the ramp-to-XP gain, which with CS = CR is also
     the gain from the column bus to XP.
     """
     time = wave["time"]
-    t_release = release_time(wave)
+    if t_release is None:
+        t_release = release_time(wave)
     ramp_before = value_at(time, wave["ramp"], t_release + after)
     ramp_after = value_at(time, wave["ramp"], t_release + 2 * TCLK - 2e-9)
     ramp_step = ramp_after - ramp_before
@@ -188,14 +202,91 @@ def read_code_lines(log_text):
 
 
 def mean_shift(clean, disturbed):
-    """Mean code of the disturbed lines less the mean code of the clean line, in LSB."""
-    if not disturbed:
-        raise MeasurementError("no disturbed line")
-    for line in [clean, *disturbed]:
+    """Mean code of the disturbed line less the mean code of the clean line, in LSB."""
+    if sorted(clean) != list(range(6)) or sorted(disturbed) != list(range(6)):
+        raise MeasurementError("a line lacks the codes of some columns")
+    for line in (clean, disturbed):
         for column, (_, uflow, oflow, _) in line.items():
             if uflow or oflow:
                 raise MeasurementError(f"column {column} is flagged (uflow {uflow}, oflow {oflow})")
-    mean_clean = sum(entry[0] for entry in clean.values()) / len(clean)
-    mean_disturbed = sum(entry[0] for line in disturbed for entry in line.values()) / (
-        len(disturbed) * len(clean))
-    return mean_disturbed - mean_clean
+    return (sum(entry[0] for entry in disturbed.values())
+            - sum(entry[0] for entry in clean.values())) / len(clean)
+
+
+def worse_shift(clean, disturbed_lines):
+    """The disturbed line's mean shift of larger magnitude, keeping its sign.
+
+    Lines of opposite sine phase shift the codes in opposite directions, so their mean would
+    cancel the sine.
+    """
+    if not disturbed_lines:
+        raise MeasurementError("no disturbed line")
+    return worst(mean_shift(clean, line) for line in disturbed_lines)
+
+
+def trip_point(time, diff, samples):
+    """Sample index k and fraction f at which diff, read at the sample times, first rises
+    through zero: the crossing lies a fraction f of the way from sample k - 1 to sample k."""
+    values = np.interp(samples, time, diff)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("the preamp outputs are not numbers")
+    if values[0] >= 0:
+        raise MeasurementError("the preamp output is past its trip at the start of the ramp")
+    above = np.nonzero(values >= 0)[0]
+    if above.size == 0:
+        raise MeasurementError("the preamp output never crosses during the ramp")
+    k = int(above[0])
+    return k, float(-values[k - 1] / (values[k] - values[k - 1]))
+
+
+def at_trip(time, value, samples, point):
+    """A waveform read at the samples on either side of a trip, interpolated to it.
+
+    Reading between the samples keeps the clock edge's kick on the ramp and the bus out."""
+    k, fraction = point
+    before, after = np.interp(samples[k - 1:k + 1], time, value)
+    return float(before + fraction * (after - before))
+
+
+def trip_errors(wave, codes, edges):
+    """Per column: the trip difference of both conversions and its error against d, in LSB.
+
+    The trip of a conversion is the ramp's value where OUTP - OUTN crosses zero. Its
+    difference between the signal and the offset conversion is the code before quantisation.
+    edges holds the line's rising clock edges by position.
+    """
+    if len(edges) < SIGNAL_RAMP[1] + 1:
+        raise MeasurementError(f"the line has {len(edges)} clock edges, fewer than its ramps need")
+    time = wave["time"]
+    edges = np.asarray(edges, dtype=float)
+    offset_samples = edges[OFFSET_RAMP[0]:OFFSET_RAMP[1] + 1] - TRIP_LEAD
+    signal_samples = edges[SIGNAL_RAMP[0]:SIGNAL_RAMP[1] + 1] - TRIP_LEAD
+    rows = []
+    for column in range(6):
+        state = codes[column][3]
+        channel = channel_of_column(column, state)
+        diff = wave[f"outp{channel}"] - wave[f"outn{channel}"]
+        try:
+            offset_point = trip_point(time, diff, offset_samples)
+            signal_point = trip_point(time, diff, signal_samples)
+        except MeasurementError as error:
+            raise MeasurementError(f"channel {channel}: {error}") from error
+        trip = (at_trip(time, wave["ramp"], signal_samples, signal_point)
+                - at_trip(time, wave["ramp"], offset_samples, offset_point)) / LSB
+        bus = wave[f"col{column}"]
+        d = (at_trip(time, bus, offset_samples, offset_point)
+             - at_trip(time, bus, signal_samples, signal_point)) / LSB
+        rows.append({"column": column, "channel": channel, "trip": trip, "d": d,
+                     "error": trip - d,
+                     "t_offset": at_trip(time, time, offset_samples, offset_point),
+                     "t_signal": at_trip(time, time, signal_samples, signal_point)})
+    return rows
+
+
+def trip_shift(clean, disturbed):
+    """Mean trip difference of the disturbed line less that of the clean line, in LSB."""
+    if len(clean) != 6 or len(disturbed) != 6:
+        raise MeasurementError("a line lacks the trips of some columns")
+    if sorted(row["column"] for row in clean) != sorted(row["column"] for row in disturbed):
+        raise MeasurementError("the lines hold trips of different columns")
+    return (sum(row["trip"] for row in disturbed) - sum(row["trip"] for row in clean)) / 6

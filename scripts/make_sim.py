@@ -1,43 +1,52 @@
-"""Run the six-column conversion at tt and print input, code and error per column."""
+"""Run the line bench at tt and print the clean line's input, code and errors per column."""
 
 import glob
 import os
+import re
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import line_meas  # noqa: E402
-from convert_post import NAMES  # noqa: E402
-
 CONFIG = "signoff/notch_stripe.toml"
+FIGURE = re.compile(r"^\s*([a-z_]+\d?)\s*=\s*(\S+)\s*$")
+COLUMNS = ("chan", "d", "code", "err", "trip")
+
+
+def read_figures(path):
+    figures = {}
+    with open(path, encoding="utf-8", errors="replace") as log:
+        for line in log:
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = match.group(2)
+    return figures
 
 
 def main():
-    print("running the convert bench at tt (a few minutes)", flush=True)
-    result = subprocess.run(["signoff", "sim", CONFIG, "convert", "--corner", "tt"],
+    print("running the line bench at tt (about half an hour)", flush=True)
+    result = subprocess.run(["signoff", "sim", CONFIG, "line", "--corner", "tt"],
                             capture_output=True, text=True)
     print(result.stdout.strip())
-    folders = glob.glob("build/signoff/notch_stripe.sim.convert/spec/convert/tt*")
-    if result.returncode != 0 or len(folders) != 1:
+    logs = glob.glob("build/signoff/notch_stripe.sim.line/spec/line/tt*/command.log")
+    if result.returncode != 0 or len(logs) != 1:
         print(result.stderr.strip(), file=sys.stderr)
-        print("make sim: the convert run failed", file=sys.stderr)
+        print("make sim: the line run failed", file=sys.stderr)
         return 1
-    folder = folders[0]
-    wave = line_meas.read_wrdata(os.path.join(folder, "line.txt"), NAMES)
-    with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as log:
-        codes = line_meas.read_codes(log.read())
-    rows = line_meas.line_errors(wave, codes)
-    print(f"\nschematic, tt, DCS state {codes[0][3]}")
-    print(f"{'column':>6} {'channel':>7} {'input (LSB)':>11} {'code':>5} {'error (LSB)':>11}")
-    for row in rows:
-        print(f"{row['column']:>6} {row['channel']:>7} {row['d']:>11.3f} {row['code']:>5}"
-              f" {row['error']:>11.3f}")
+    figures = read_figures(logs[0])
+    names = [f"{name}_col{column}" for column in range(6) for name in COLUMNS]
+    missing = [name for name in names + ["dcs_state", "err_lsb", "trip_lsb"] if name not in figures]
+    if missing:
+        print(f"make sim: the line bench printed no {', '.join(missing)}", file=sys.stderr)
+        return 1
+
+    print(f"\nclean line, tt, DCS state {figures['dcs_state']}")
+    print(f"{'column':>6} {'channel':>7} {'input (LSB)':>11} {'code':>5} {'error (LSB)':>11}"
+          f" {'trip error (LSB)':>16}")
+    for column in range(6):
+        row = {name: figures[f"{name}_col{column}"] for name in COLUMNS}
+        print(f"{column:>6} {row['chan']:>7} {float(row['d']):>11.3f} {row['code']:>5}"
+              f" {float(row['err']):>11.3f} {float(row['trip']):>16.3f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except line_meas.MeasurementError as error:
-        print(f"make sim: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

@@ -93,6 +93,20 @@ def analysis_seconds(log):
                re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log))
 
 
+def run_usage(log):
+    """CPU seconds, accepted time points and transient iterations that rusage all reported."""
+    fields = {"seconds": r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+              "timepoints": r"Accepted timepoints = (\d+)",
+              "iterations": r"Transient iterations = (\d+)"}
+    usage = {}
+    for name, pattern in fields.items():
+        values = re.findall(pattern, log)
+        if not values:
+            raise BenchError(f"the log reports no {name}, so the deck lacks rusage all")
+        usage[name] = sum(float(value) for value in values)
+    return usage
+
+
 # ---- mismatch ----
 
 def mismatch_header(text, seed):
@@ -209,6 +223,80 @@ def offset_statistics(results):
     return {"mean": float(np.mean(vos)), "sigma": float(np.std(vos, ddof=1)),
             "delay": float(np.mean(delay)), "ramp_gain": float(np.median(gain)),
             "samples": len(vos)}
+
+
+# ---- column offset and delay for the line's model ----
+
+# The offset deck's ramp rises 1 LSB per clock, the line's slope, so that the preamp's lag is
+# that of a conversion, and one run places the threshold within one clock step. Runs with the
+# ramp shifted by a fraction of a step halve that interval, down to 1/8 LSB.
+RAMP_LINE = ".param below={12*0.5/1024} above={12*0.5/1024}"
+SPLITS = 3
+
+
+def shifted_ramp(text, shift):
+    """Offset deck with its ramp lowered by shift LSB at the same slope."""
+    if text.count(RAMP_LINE) != 1:
+        raise BenchError("the offset deck's ramp line is not where the bench expects it")
+    return text.replace(RAMP_LINE, f".param below={{{12 + shift:.6f}*0.5/1024}} "
+                                   f"above={{{12 - shift:.6f}*0.5/1024}}")
+
+
+def next_shift(low, high):
+    """Ramp shift that puts a decision edge at the middle of the interval, in LSB.
+
+    With a shift s the ramp lies at k - 12 - s LSB at decision k, so s is the distance from the
+    middle down to the nearest whole step.
+    """
+    middle = 0.5 * (low + high)
+    shift = np.ceil(middle) - middle
+    return shift - 1.0 if shift >= 0.5 else shift
+
+
+def narrow(interval, result):
+    """Intersect the threshold interval with one run's clock step, in LSB."""
+    low = (result["vos"] - 0.5 * result["step"]) / LSB
+    high = (result["vos"] + 0.5 * result["step"]) / LSB
+    low, high = max(interval[0], low), min(interval[1], high)
+    if high <= low:
+        raise line_meas.MeasurementError("the shifted ramp runs place the threshold apart")
+    return low, high
+
+
+def column_parameters(env):
+    """Offset and decision delay of one column for the line's model, from block runs.
+
+    The offset deck runs once at the line's slope and SPLITS more times with the ramp shifted
+    by part of a clock step, and the offset is the middle of the narrowed interval. The delay
+    comes from the first run. The usage sums every run's rusage.
+    """
+    extracted = is_extracted(read_text(env["netlist"]))
+    deck = offset_deck(env["header"], env["netlist"], extracted).replace("rusage time", "rusage all")
+    interval, shift = (-np.inf, np.inf), 0.0
+    usage = {"seconds": 0.0, "timepoints": 0.0, "iterations": 0.0}
+    for run in range(SPLITS + 1):
+        folder = os.path.join(env["folder"], f"offset{run}")
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
+            handle.write(noise_bench.spiceinit())
+        log = run_deck(folder, "offset.sp", shifted_ramp(deck, shift))
+        for name, value in run_usage(log).items():
+            usage[name] += value
+        try:
+            wave = offset_post.read_run(os.path.join(folder, "offset.txt"))
+            result = offset_post.measure(wave)
+        except line_meas.MeasurementError as error:
+            raise BenchError(f"offset run {run}: {error}")
+        if run == 0:
+            delay = decision_delay(wave, result)
+        interval = narrow(interval, result)
+        say(f"ramp shifted {shift:+.3f} LSB: threshold {interval[0]:+.3f} to "
+            f"{interval[1]:+.3f} LSB")
+        shift = next_shift(*interval)
+    offset = 0.5 * (interval[0] + interval[1]) * LSB
+    say(f"column offset {offset * 1e3:.4f} mV, decision delay {delay * 1e9:.2f} ns, "
+        f"{usage['seconds'] / 60:.2f} CPU-minutes")
+    return {"offset": offset, "delay": delay, "interval": interval, "usage": usage}
 
 
 # ---- noise per decision and per line ----

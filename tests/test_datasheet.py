@@ -39,6 +39,9 @@ def test_limit_and_source_words():
     assert datasheet.limit_text(RATIO) == "at least 1.5"
     assert datasheet.source(RATIO) == "model"
     assert datasheet.source(NOISE) == "transistors, extracted core"
+    # the line bench serves transistor rows and the model's agreement
+    assert datasheet.source({"figure": "line.err_lsb"}) == "transistors, extracted core"
+    assert datasheet.source({"figure": "line.agree_lsb"}) == "model against the extracted core"
     with pytest.raises(datasheet.DatasheetError):
         datasheet.limit_text({"name": "bare"})
 

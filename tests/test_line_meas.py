@@ -149,15 +149,13 @@ def test_worst_keeps_sign_in_either_order():
         line_meas.worst([])
 
 
-def test_mean_shift_sign_and_average():
+def test_mean_shift_sign():
     clean = {c: (60, 0, 0, 0) for c in range(6)}
     plus = {c: (61, 0, 0, 0) for c in range(6)}
-    minus = {c: (60 + (c < 3), 0, 0, 0) for c in range(6)}
-    assert line_meas.mean_shift(clean, [plus]) == pytest.approx(1.0)
-    assert line_meas.mean_shift(clean, [plus, minus]) == pytest.approx(0.75)
-    assert line_meas.mean_shift(plus, [clean]) == pytest.approx(-1.0)
-    with pytest.raises(MeasurementError):
-        line_meas.mean_shift(clean, [])
+    half = {c: (60 + (c < 3), 0, 0, 0) for c in range(6)}
+    assert line_meas.mean_shift(clean, plus) == pytest.approx(1.0)
+    assert line_meas.mean_shift(clean, half) == pytest.approx(0.5)
+    assert line_meas.mean_shift(plus, clean) == pytest.approx(-1.0)
 
 
 def test_read_wrdata(tmp_path):
