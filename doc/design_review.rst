@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reading the specification, the p
 locked limits, working concrete cases by hand. Nothing was simulated in the review. The table
 keeps each finding with the test or run that now covers it. A second reading of the plan
 added S1 and S2. S3 and S4 were found by the first transistor runs of the whole slice. T1 to
-T12 come from reading the first transistor cut, its benches and its waveforms.
+T12 come from reading the first transistor cut, its benches and its waveforms, and D4 and D10
+from the review of the drawn core, the model and the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +207,8 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
      - a first-line effect counts as supply shift
      - Four lines: the first is not used, the second and fourth are disturbed with opposite
        sine phases, and the third is the clean reference.
-     - supply bench at every corner; ``tests/test_supply_post.py``. The bench costs more
-       than the plan's 5 CPU-minutes a corner, which ``signoff/pending`` lists.
+     - The line bench at every corner, whose clean and disturbed lines each follow a whole
+       line (D10); ``tests/test_line_bench.py``.
    * - T7
      - ns_slice had no estimated wire load on the lines that cross the six columns.
      - schematic rows read optimistic
@@ -253,3 +254,30 @@ T12 come from reading the first transistor cut, its benches and its waveforms.
      - risks codes rows
      - CX from XN to VREF, equal to CR', stays in ns_sample and in the drawn column.
      - convert and full-scale benches.
+   * - D4
+     - The convert bench ran three pairs of equal levels at n + 0.5 LSB with no mismatch, so
+       every channel shared one fraction and each code was floor(d) at tt and ceil(d) at the
+       other corners. The 1 LSB row then admits an analog error anywhere in a 2 LSB window.
+     - the codes rows cannot see a sub-LSB error
+     - The levels stay at the centres of their code bins for the locked figure, and the line
+       bench prints each column's own error from the interpolated trips of both conversions,
+       held to 0.5 LSB by the project's row ``trip``.
+     - The line bench at tt, sf_cold and ss_hot (``signoff sim``, extracted core): ``err_lsb``
+       0.50 to 0.58 LSB and ``trip_lsb`` 0.015 to 0.039 LSB, so the analog error is under a
+       tenth of the quantisation. ff_cold and ss_cold have not been run on it.
+       ``tests/test_line_bench.py`` holds the trip interpolation to known answers.
+   * - D10
+     - Convert, supply, power and agree simulated the same six-column line four times, 338
+       CPU-minutes of ngspice analysis in the clean-clone CI run on an idle 8-core machine,
+       against a 2-core limit of two hours.
+     - no landing on a 2-core machine
+     - One line bench serves the codes, supply, power and agreement rows: a first, a clean and
+       a disturbed line, the supply row from the worse disturbed line, the power from clocked
+       and idle clock energies scaled to a whole line, and the bench prints its CPU time,
+       time points and Newton iterations.
+     - The line bench costs 21.6 to 22.3 CPU-minutes a corner at tt, sf_cold and ss_hot (line
+       20.5 to 21.3, block runs about 1.05), against its share of 16, on a machine shared with
+       other simulations (design note "Line bench"). Twice the analog truncation tolerance
+       saved a sixth of the iterations. A relative tolerance of 1e-3 moved every code or
+       stopped the run, and a clock without breakpoints stopped the run. The bench stays in
+       ``signoff/pending`` with the CI total until the latch clock is gated.

@@ -62,6 +62,16 @@ from the model's parameter module (no change in behaviour, pytest). The datashee
 | fpn_synthetic (own row) | synthetic.fpn_ratio_synthetic, 3% column FPN | 1.58 to 1.88 at tt | 1.774 (tt) | | model |
 | order (own row) | order.err_lsb | 0 LSB | 0 | 0 at every corner | model, extracted switch block |
 
+After that run, one line bench (`scripts/line_bench.py`, design note "Line bench") replaced
+the convert, supply, power and agree benches. It runs a first, a clean and a disturbed line of
+the slice at each corner, so the codes, supply, power and agreement rows now read
+line.err_lsb, line.shift_lsb, line.p_col_uw and line.agree_lsb. The project's row trip
+(line.trip_lsb, 0.5 LSB at every corner) holds each column's error from the interpolated trips
+of both conversions. The table above keeps the figures of the CI run. The line bench has run
+at tt, sf_cold and ss_hot only (`signoff sim`, extracted core), where every row it serves held:
+err_lsb 0.50 to 0.58 LSB, trip_lsb 0.015 to 0.039 LSB, shift_lsb 0, p_col_uw 9.44 uW at tt and
+agree_lsb 1, 0 and 1 LSB. It costs 21.6 to 22.3 CPU-minutes a corner against the plan's 16.
+
 The model places each conversion one code above the transistors at tt and ss_hot
 (design note "Model: one code above the transistors at tt"). The routed controller has 2,603
 cells, above the plan's 2,000.
@@ -109,7 +119,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 (`signoff/pending`).
 
 ```
-make sim     # the six-column conversion at tt: input, code and error per column
+make sim     # the line bench at tt: the clean line's input, code, error and trip error per column
 make test    # Python tests, signoff run on each configuration in signoff/, the bandwidth check, bench times, the pending list
 make logic   # the controller's self-checking bench on the slice model, in Icarus
 make flow    # the controller through the stock OpenROAD flow, with its slack and violations
