@@ -199,5 +199,5 @@ about a quarter at the rising edge, where they regenerate. The clock's and the D
 breakpoints restart the time step there, and the points between the edges are those of the
 2 ns print step. A clock without breakpoints did not run, and a looser relative tolerance
 either moved every code or stopped the run, so the only saving kept is the truncation
-tolerance. The bench stays over its share, and ``signoff/pending`` lists it with the CI total.
+tolerance. ``make sim`` repeated the tt run later with the same codes, trips, 80478 time points and 408810 iterations, at 24.10 CPU-minutes of line on a busier machine, so the CPU figures above carry the load of the moment. The bench stays over its share, and ``signoff/pending`` lists it with the CI total.
 The latch clock gating will remove part of the regenerations.
