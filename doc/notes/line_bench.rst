@@ -186,18 +186,20 @@ The first-line runs compare trips with the first line of the reference run, whic
      - the reference's within 0.001
 
 The first-line runs ran the deck of the bench's first tt run by hand on one thread, to 11.72 us
-or 11.92 us. The three-line runs are ``signoff sim`` runs. The bus steps sit at the centres of their code bins,
-but the two quantised counts put the code's own threshold close to the same half LSB (the codes
-read floor(d) at tt and ceil(d) at sf_cold). A trip that moved by 0.04 LSB therefore moved
-every code, and the codes alone cannot tell a harmless tolerance from a harmful one. The
-trips can. With xtrtol 14 the line cost 19 %
-fewer time points and 17 % fewer iterations than the reference.
+or 11.92 us. The three-line runs are ``signoff sim`` runs. The bus steps sit at the centres of
+their code bins, but the two quantised counts put the code's own threshold close to the same
+half LSB (the codes read floor(d) at tt and ceil(d) at sf_cold). A trip that moved by 0.04 LSB
+therefore moved every code, and the codes alone cannot tell a harmless tolerance from a harmful
+one. The trips can. With xtrtol 14 the line cost 19 % fewer time points and 17 % fewer
+iterations than the reference.
 
 Most of a line's points lie at the clock edges. In the reference run, 33 % of the time points
 fall in the 1.5 ns after the start of the falling clock edge, where the latches reset, and
 about a quarter at the rising edge, where they regenerate. The clock's and the DVDD steps'
-breakpoints restart the time step there, and the points between the edges are those of the
-2 ns print step. A clock without breakpoints did not run, and a looser relative tolerance
-either moved every code or stopped the run, so the only saving kept is the truncation
-tolerance. ``make sim`` repeated the tt run later with the same codes, trips, 80478 time points and 408810 iterations, at 24.10 CPU-minutes of line on a busier machine, so the CPU figures above carry the load of the moment. The bench stays over its share, and ``signoff/pending`` lists it with the CI total.
-The latch clock gating will remove part of the regenerations.
+breakpoints restart the time step there, and the points between the edges are those of the 2 ns
+print step. A clock without breakpoints did not run, and a looser relative tolerance either
+moved every code or stopped the run, so the only saving kept is the truncation tolerance.
+``make sim`` repeated the tt run later with the same codes, trips, 80478 time points and 408810
+iterations, at 24.10 CPU-minutes of line on a busier machine, so the CPU figures above carry
+the load of the moment. The bench stays over its share, and ``signoff/pending`` lists it with
+the CI total. The latch clock gating will remove part of the regenerations.
