@@ -208,8 +208,8 @@ of a second reading of the plan changed after it.
      - a first-line effect counts as supply shift
      - Four lines: the first is not used, the second and fourth are disturbed with opposite
        sine phases, and the third is the clean reference.
-     - supply bench at every corner; ``tests/test_supply_post.py``. The bench costs more
-       than the plan's 5 CPU-minutes a corner, which ``signoff/pending`` lists.
+     - The line bench at every corner, whose clean and disturbed lines each follow a whole
+       line (D10); ``tests/test_line_bench.py``.
    * - T7
      - ns_slice had no estimated wire load on the lines that cross the six columns.
      - schematic rows read optimistic
@@ -296,6 +296,18 @@ Drawn core, model and sign-off run
      - Stack CS', CX/2, CS, CR, CX/2, CR' with lanes of equal length (see P1).
      - Not built yet. The redrawn core is judged by LVS, the extracted XP and XN wiring within
        5 % and at most 0.05 fF from PS to PR.
+   * - D4
+     - The convert bench ran three pairs of equal levels at n + 0.5 LSB with no mismatch, so
+       every channel shared one fraction and each code was floor(d) at tt and ceil(d) at the
+       other corners. The 1 LSB row then admits an analog error anywhere in a 2 LSB window.
+     - the codes rows cannot see a sub-LSB error
+     - The levels stay at the centres of their code bins for the locked figure, and the line
+       bench prints each column's own error from the interpolated trips of both conversions,
+       held to 0.5 LSB by the project's row ``trip``.
+     - The line bench at tt, sf_cold and ss_hot (``signoff sim``, extracted core): ``err_lsb``
+       0.50 to 0.58 LSB and ``trip_lsb`` 0.015 to 0.039 LSB, so the analog error is under a
+       tenth of the quantisation. ff_cold and ss_cold have not been run on it.
+       ``tests/test_line_bench.py`` holds the trip interpolation to known answers.
    * - D5
      - The full-scale bench's servo leaves d = 998.6 LSB at ff and 85 C, and a 1 LSB code
        limit admits a 2 LSB window, so the 0.5 LSB leakage budget is not resolved.
@@ -340,6 +352,21 @@ Drawn core, model and sign-off run
        ``clkdrv``): leakage only, 39 nA from AVDD and 6 nA from DVDD at the split crossing,
        ``gate_ok`` 1 everywhere; the controller's Icarus bench checks ``cmp_en`` and a gated
        model clock; convert, offset and power at tt (design note "Latch clock driver").
+   * - D10
+     - Convert, supply, power and agree simulated the same six-column line four times, 338
+       CPU-minutes of ngspice analysis in the clean-clone CI run on an idle 8-core machine,
+       against a 2-core limit of two hours.
+     - no landing on a 2-core machine
+     - One line bench serves the codes, supply, power and agreement rows: a first, a clean and
+       a disturbed line, the supply row from the worse disturbed line, the power from clocked
+       and idle clock energies scaled to a whole line, and the bench prints its CPU time,
+       time points and Newton iterations.
+     - The line bench costs 21.6 to 22.3 CPU-minutes a corner at tt, sf_cold and ss_hot (line
+       20.5 to 21.3, block runs about 1.05), against its share of 16, on a machine shared with
+       other simulations (design note "Line bench"). Twice the analog truncation tolerance
+       saved a sixth of the iterations. A relative tolerance of 1e-3 moved every code or
+       stopped the run, and a clock without breakpoints stopped the run. The bench stays in
+       ``signoff/pending`` with the CI total until the latch clock is gated.
    * - P1
      - Stacking CS', CS, CX, CR, CR' for D3 puts PS's plate beside PR's again, which cost
        0.9 % of gain in the first drawing (1.43 fF).

@@ -22,8 +22,7 @@ SOURCES = {
     "logic": "controller RTL with the model, Icarus",
     "flow": "routed controller, OpenROAD",
 }
-# rows whose bench also serves rows of another source
-ROW_SOURCES = {"model_agree": "model against the extracted core"}
+FIGURE_SOURCES = {"line.agree_lsb": "model against the extracted core"}
 EXTRACTED = "transistors, extracted core"
 MODEL = "model"
 
@@ -60,8 +59,8 @@ def limit_text(spec):
 
 
 def source(spec):
-    if spec["name"] in ROW_SOURCES:
-        return ROW_SOURCES[spec["name"]]
+    if spec["figure"] in FIGURE_SOURCES:
+        return FIGURE_SOURCES[spec["figure"]]
     bench = spec["figure"].split(".")[0]
     if bench in MODEL_BENCHES:
         return MODEL
