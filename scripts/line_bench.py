@@ -40,11 +40,10 @@ CLEAN, DISTURBED = 1, 2
 GAIN = 1.0
 
 # power of a whole line of the specification's timing
-# The latch clock must run through the 48 offset and 1072 signal counts, one edge ahead of each
-# window while the latch leaves its auto-zero state, and one edge after each for the capture
-# that trails its decision (DECISION_DELAY in ns_ctrl): 48 + 1072 + 2 + 2 clocks.
+# cmp_en pulses the latch clock at exactly the counted decisions, edges 45 to 92 and 118 to
+# 1189, and the captures that trail them read the decision that the stopped latch holds.
 LINE_CLOCKS = 1192
-CLOCKED_CLOCKS = 48 + 1072 + 2 + 2
+CLOCKED_CLOCKS = 48 + 1072
 COLUMNS = 6
 
 # clocks of the clean line whose energy is measured, as edge positions from the line start

@@ -224,8 +224,8 @@ def test_line_power_known_answer():
 
 
 def test_clocked_count_covers_both_conversions():
-    assert line_bench.CLOCKED_CLOCKS == 1124
-    assert line_bench.LINE_CLOCKS - line_bench.CLOCKED_CLOCKS == 68
+    assert line_bench.CLOCKED_CLOCKS == 1120
+    assert line_bench.LINE_CLOCKS - line_bench.CLOCKED_CLOCKS == 72
 
 
 def test_supply_file_garbled_or_missing_fails():
