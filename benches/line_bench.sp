@@ -22,8 +22,9 @@ set xtrtol=14
 save v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(phaz) v(ramp) v(clk) v(avdd) v(dvdd) v(xs.xc0.xp) v(xs.xc0.xn) v(xs.xc1.xp) v(xs.xc1.xn) v(xs.xc2.xp) v(xs.xc2.xn) v(xs.xc3.xp) v(xs.xc3.xn) v(xs.xc4.xp) v(xs.xc4.xn) v(xs.xc5.xp) v(xs.xc5.xn) v(xs.xc0.outp) v(xs.xc0.outn) v(xs.xc1.outp) v(xs.xc1.outn) v(xs.xc2.outp) v(xs.xc2.outn) v(xs.xc3.outp) v(xs.xc3.outn) v(xs.xc4.outp) v(xs.xc4.outn) v(xs.xc5.outp) v(xs.xc5.outn) vavdd#branch vdvdd#branch vvddh#branch
 
 * run three 288-clock lines and the last one's read-out
-* The 1 ns step limit keeps the step from collapsing at a latch decision behind the gated
-* clock driver, where the free step stopped with "timestep too small" at every corner.
+* The 1 ns step limit keeps the step from collapsing behind the gated clock driver, where the
+* free step stopped with "timestep too small" (design note "Line bench: the step collapsed behind
+* the clock driver").
 tran 2n 35.06u 0 1n
 
 * write the supply currents at every time point, so that their integrals keep the clock edges

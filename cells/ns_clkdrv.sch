@@ -582,3 +582,36 @@ C {sg13g2_pr/cap_cpara.sym} 1500 1900 0 0 {name=Cgateb model=cparasitic C=2f spi
 C {lab_pin.sym} 1500 1870 0 1 {name=l173 lab=GATEB}
 C {lab_pin.sym} 1500 1930 0 1 {name=l174 lab=VSS}
 T {cell wiring, 1 to 2 fF a net} 300 1980 0 0 0.3 0.3 {}
+T {wire loads on the inner nodes, 1 fF each:
+a node with only its device capacitance
+collapsed the time step in the line bench} 300 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 2100 0 0 {name=Cwclkb model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 300 2070 0 1 {name=lw0 lab=CLKB}
+C {lab_pin.sym} 300 2130 0 1 {name=lw1 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 500 2100 0 0 {name=Cwfck model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 2070 0 1 {name=lw2 lab=FCK}
+C {lab_pin.sym} 500 2130 0 1 {name=lw3 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 2100 0 0 {name=Cwfckb model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 700 2070 0 1 {name=lw4 lab=FCKB}
+C {lab_pin.sym} 700 2130 0 1 {name=lw5 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 2100 0 0 {name=Cwenb model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 2070 0 1 {name=lw6 lab=ENB}
+C {lab_pin.sym} 900 2130 0 1 {name=lw7 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 2100 0 0 {name=Cwmst model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1100 2070 0 1 {name=lw8 lab=MST}
+C {lab_pin.sym} 1100 2130 0 1 {name=lw9 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1300 2100 0 0 {name=Cwmstb model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1300 2070 0 1 {name=lw10 lab=MSTB}
+C {lab_pin.sym} 1300 2130 0 1 {name=lw11 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 2100 0 0 {name=Cwmstf model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 2070 0 1 {name=lw12 lab=MSTF}
+C {lab_pin.sym} 1500 2130 0 1 {name=lw13 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1700 2100 0 0 {name=Cwslv model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1700 2070 0 1 {name=lw14 lab=SLV}
+C {lab_pin.sym} 1700 2130 0 1 {name=lw15 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 2100 0 0 {name=Cwslvf model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1900 2070 0 1 {name=lw16 lab=SLVF}
+C {lab_pin.sym} 1900 2130 0 1 {name=lw17 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 2100 0 0 {name=Cwgstk model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2100 2070 0 1 {name=lw18 lab=GSTK}
+C {lab_pin.sym} 2100 2130 0 1 {name=lw19 lab=VSS}
