@@ -24,6 +24,10 @@ no path draws current once the edges have settled, whichever supply is higher. L
 low, which resets the latch's first stage (its four reset PMOS are on while the clock is
 low). The second stage of the latch is static and holds CMP while the clock is stopped.
 
+Each inner node carries an estimated 1 fF wire load, added after the figures below were taken,
+because the bare device capacitance of the flip-flop's nodes collapsed the line deck's time
+step (design note "Line bench: the step collapsed behind the clock driver").
+
 ======== ===== ====================================================
 Port     Dir   Use
 ======== ===== ====================================================
