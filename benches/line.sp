@@ -116,7 +116,7 @@ xp4 col4 g4 vpix 0 ns_pixel
 xp5 col5 g5 vpix 0 ns_pixel
 
 * the slice
-xs col0 col1 col2 col3 col4 col5 ramp vref iref clk cmpen sel1 sel2 sel3 sel4 sel5 phr phs phaz
+xs col0 col1 col2 col3 col4 col5 ramp vref iref clk sel1 sel2 sel3 sel4 sel5 phr phs phaz
 + cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 avdd dvdd vddh 0 ns_slice
 
 * comparator loads and controller
@@ -126,5 +126,6 @@ xcb2 cmpb2 cmp2 dvddc 0 sg13g2_buf_1
 xcb3 cmpb3 cmp3 dvddc 0 sg13g2_buf_1
 xcb4 cmpb4 cmp4 dvddc 0 sg13g2_buf_1
 xcb5 cmpb5 cmp5 dvddc 0 sg13g2_buf_1
+* cmpen is left open, because the slice still clocks its latches on every edge
 xctrl clk rstn line_start dcs_en raw cmpb0 cmpb1 cmpb2 cmpb3 cmpb4 cmpb5
 + phaz phr phs sel1 sel2 sel3 sel4 sel5 cmpen dvddc 0 ns_ctrl_io

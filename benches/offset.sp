@@ -21,15 +21,11 @@ vavdd avdd 0 {avdd}
 vdvdd dvdd 0 {vdd}
 vvddh vddh 0 {vddh}
 
-* drive the latch clock through the slice's driver
-* CMPEN rises two edges after PHAZ falls, as at edge 44 of a line, so the latch first decides
-* three edges after the release.
-.param tcmpen={tphaz+2*tclk}
+* drive the clock through the slice's kit inverters on AVDD
 vclk clk_s 0 pulse(0 {vdd} {t0-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clk_s clk 100
-vcmpen cmpen_s 0 pwl(0 {vdd} {tcmpen} {vdd} {tcmpen+0.1n} 0)
-xcmpen cmpen cmpen_s dvdd 0 sg13g2_inv_1
-xclk clk cmpen clki avdd dvdd 0 ns_clkdrv
+xck1 clkb clk avdd 0 sg13g2_inv_2
+xck2 clki clkb avdd 0 sg13g2_inv_4
 
 * drive the phases from the controller's output buffers
 * Every phase starts high, because the operating point fails with PS and PR floating behind open

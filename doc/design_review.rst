@@ -348,7 +348,10 @@ Drawn core, model and sign-off run
        latch clock at the counted decisions only (edges 45 to 92 and 118 to 117 + N), and
        the clock idles low, the latch's reset. The stopped latch draws its tail current in
        reset, so the gating saves neither power nor time points.
-     - Driver bench at every locked corner and crossing (``sweeps/crossings.toml``,
+     - Not placed yet: the line deck's time step collapsed behind the driver at every corner
+       (design note "Line bench: the step collapsed behind the clock driver"), so the slice
+       keeps the kit inverters and ``signoff/pending`` lists it. Driver bench at every locked
+       corner and crossing (``sweeps/crossings.toml``,
        ``clkdrv``): leakage only, 39 nA from AVDD and 6 nA from DVDD at the split crossing,
        ``gate_ok`` 1 everywhere; the controller's Icarus bench checks ``cmp_en`` and a gated
        model clock; convert, offset and power at tt (design note "Latch clock driver").

@@ -40,8 +40,8 @@ CLEAN, DISTURBED = 1, 2
 GAIN = 1.0
 
 # power of a whole line of the specification's timing
-# cmp_en pulses the latch clock at exactly the counted decisions, edges 45 to 92 and 118 to
-# 1189, and the captures that trail them read the decision that the stopped latch holds.
+# clocks of the two conversions, whose decisions are counted (edges 45 to 92 and 118 to 1189),
+# and the 72 outside them
 LINE_CLOCKS = 1192
 CLOCKED_CLOCKS = 48 + 1072
 COLUMNS = 6

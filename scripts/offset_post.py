@@ -15,8 +15,8 @@ NAMES = ["ramp", "xp", "xn", "phaz", "clk", "cmp"]
 # The preamp's output pole lies near 1 MHz, so the step needs about two time constants.
 HOLD = 8
 
-# release step taken from just before PHAZ falls to this long after, before the ramp steps and
-# while the gated latch clock is still stopped
+# release step taken from just before PHAZ falls to this long after, when the latch has decided
+# and the ramp has not yet stepped
 SETTLED = 18e-9
 
 # auto-zero level read this long before PHAZH's mid-swing

@@ -1,7 +1,7 @@
 * ns_slice: six columns, switch matrix, bias and phase drivers
 
-.subckt ns_slice COL0 COL1 COL2 COL3 COL4 COL5 RAMP VREF IREF CLK CMPEN SEL1 SEL2 SEL3 SEL4
-+ SEL5 PHR PHS PHAZ CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 AVDD DVDD VDDH VSS
+.subckt ns_slice COL0 COL1 COL2 COL3 COL4 COL5 RAMP VREF IREF CLK SEL1 SEL2 SEL3 SEL4 SEL5
++ PHR PHS PHAZ CMP0 CMP1 CMP2 CMP3 CMP4 CMP5 AVDD DVDD VDDH VSS
 
 * switch matrix, two interleaved three-way cells
 xsw COL0 COL1 COL2 COL3 COL4 COL5 CH0 CH1 CH2 CH3 CH4 CH5 SELH1 SELH2 SELH3 SELH4 SELH5 VSS
@@ -34,10 +34,13 @@ xwclk clki VSS cparasitic c=5f
 xwramp RAMP VSS cparasitic c=20f
 xwvref VREF VSS cparasitic c=20f
 
-* latch clock, shifted to AVDD and gated by CMPEN
-* The reset PMOS of the latch's first stage have their sources on AVDD, so a clock that rises
-* only to a lower DVDD would leave them partly on through a decision.
-xclk CLK CMPEN clki AVDD DVDD VSS ns_clkdrv
+* latch clock
+* Both drivers sit on AVDD. The reset PMOS of the latch's first stage have their sources on
+* AVDD, so a clock that rises only to a lower DVDD would leave them partly on through a decision.
+* ns_clkdrv, which shifts the clock to AVDD and gates it with CMPEN, is not placed here yet,
+* because the line deck's time step collapsed behind it.
+xck1 clkb CLK AVDD VSS sg13g2_inv_2
+xck2 clki clkb AVDD VSS sg13g2_inv_4
 
 * shared bias
 xbias IREF VBN VBP VBL AVDD VSS ns_bias

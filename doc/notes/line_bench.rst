@@ -66,10 +66,11 @@ Edge k is the rising clock edge at position k from the line start (PHAZ falls af
      - ``rusage all`` of the line and of the four block runs
 
 The power is P = (N_clocked E_clocked + N_idle E_idle) / (1192 Tclk) / 6 with
-N_clocked = 1120 and N_idle = 72. ns_ctrl's ``cmp_en`` pulses the latch clock at exactly the
-48 offset and 1072 signal decisions that the conversions count, and the captures one edge
-later read the decision that the stopped latch holds. The idle clocks are those of the select,
-reset and auto-zero phases and of the transfer, where the latch clock stands low.
+N_clocked = 1120, the clocks of the 48 offset and 1072 signal decisions that the conversions
+count, and N_idle = 72, those of the select, reset and auto-zero phases, the release, the
+transfer and the end. The slice still clocks its latches on every edge (ns_clkdrv is not
+placed, see design note "Line bench: the step collapsed behind the clock driver"), so both
+energies include a regeneration, and the split will count once the clock is gated.
 
 The model's column offset and decision delay come from ``model_params.column_parameters``: the
 offset row's deck (with the three clocks shorter lead-in of the other model benches) runs once

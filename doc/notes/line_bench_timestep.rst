@@ -22,9 +22,14 @@ remove it.
 Fix
 ---
 
-ns_clkdrv carries an estimated 1 fF wire load on each of its ten inner nodes (CLKB, FCK, FCKB,
-ENB, MST, MSTB, MSTF, SLV, SLVF and the gate's stack node). The line deck keeps the 1 ns step
-limit (``tran 2n 35.06u 0 1n``) that the supply deck needed at sf_cold, because a whole line
-with the loads was not run on every corner before the CI run. The limit costs time points
-between the clock edges: ff_cold's first 4 us took 13390 time points and 226 CPU-seconds with
-it, on a machine running two other simulations.
+Not found yet. 1 fF of wire load on each of the driver's ten inner nodes (CLKB, FCK, FCKB,
+ENB, MST, MSTB, MSTF, SLV, SLVF and the gate's stack node) let sf_cold's 1.2 us deck run to its
+end, and the loads stay in the cell. The next clean-clone CI run with them and the 1 ns step
+limit still stopped at four corners, each 0.3 ns after a rising clock edge: 2.18 us (with
+"trouble with node avdd"), 6.58 us, 7.84 us and 8.30 us. The CLK shifter switches on every
+edge, whether the latch clock runs or not, so it is the first suspect.
+
+The slice therefore keeps the two kit inverters on AVDD for its latch clock, with which the
+same deck ran, and ns_clkdrv and the controller's cmp_en stay built but unplaced. The offset
+deck follows the slice. The line deck keeps the 1 ns step limit that the supply deck needed
+at sf_cold. ``signoff/pending`` lists the driver (``latch_clock``).

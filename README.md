@@ -124,7 +124,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 
 ```
 make sim     # the line bench at tt: the clean line's input, code, error and trip error per column
-make test    # Python tests, signoff run on each configuration in signoff/, the bandwidth check, bench times, the pending list
+make test    # Python tests, signoff run on each configuration in signoff/, bench and step times, the pending list
 make logic   # the controller's self-checking bench on the slice model, in Icarus
 make flow    # the controller through the stock OpenROAD flow, with its slack and violations
 ```
