@@ -19,7 +19,7 @@ Using Dynamic Column Fixed-Pattern Noise Reduction" (IEEE Journal of Solid-State
                                                  \--[Sr]-- PR --||CS'-+-- XN --+-- ns_preamp -- ns_latch -- CMP
                                       RAMP --||CR-- XP    VREF --||CR'-- XN
  SEL1..5, PHR, PHS, PHAZ --[ns_lvlsh x9]-- SELH1..5, PHRH, PHSH, PHAZH, PHAZBH (VDDH)
- CLK, CMPEN --[ns_clkdrv: shift to AVDD, gate]-- latch clock, running in the two conversions
+ CLK --[kit inverters on AVDD]-- latch clock
  IREF --[ns_bias]-- VBN, VBP, VBL (shared by the six columns; latch tails at 4 uA)
  CMP0..5 --> ns_ctrl (sequencer, LFSR, Gray counter, captures, subtraction, column-order restore)
 ```
