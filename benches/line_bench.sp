@@ -15,10 +15,10 @@
 .include benches/line.sp
 
 .control
-* XSPICE would lower trtol to 1 for the bridges. Twice the analog default of 7 saves about a
-* sixth of the Newton iterations and moved no trip by more than 0.001 LSB (design note "Line
-* bench").
-set xtrtol=14
+* XSPICE would lower trtol to 1 for the bridges, so the analog default is set. Twice the default
+* saved a sixth of the Newton iterations, but its step collapsed at ss_cold (design note "Line
+* bench: the step collapsed behind the clock driver").
+set xtrtol=7
 save v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(phaz) v(ramp) v(clk) v(avdd) v(dvdd) v(xs.xc0.xp) v(xs.xc0.xn) v(xs.xc1.xp) v(xs.xc1.xn) v(xs.xc2.xp) v(xs.xc2.xn) v(xs.xc3.xp) v(xs.xc3.xn) v(xs.xc4.xp) v(xs.xc4.xn) v(xs.xc5.xp) v(xs.xc5.xn) v(xs.xc0.outp) v(xs.xc0.outn) v(xs.xc1.outp) v(xs.xc1.outn) v(xs.xc2.outp) v(xs.xc2.outn) v(xs.xc3.outp) v(xs.xc3.outn) v(xs.xc4.outp) v(xs.xc4.outn) v(xs.xc5.outp) v(xs.xc5.outn) vavdd#branch vdvdd#branch vvddh#branch
 
 * run three 288-clock lines and the last one's read-out

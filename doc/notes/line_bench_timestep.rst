@@ -33,3 +33,12 @@ The slice therefore keeps the two kit inverters on AVDD for its latch clock, wit
 same deck ran, and ns_clkdrv and the controller's cmp_en stay built but unplaced. The offset
 deck follows the slice. The line deck keeps the 1 ns step limit that the supply deck needed
 at sf_cold. ``signoff/pending`` lists the driver (``latch_clock``).
+
+With the kit inverters back, the line deck with ``xtrtol=14`` and the 1 ns step limit still
+stopped at ss_cold, 2 ns after the rising edge of clock 35 (1.50 us, in the auto-zero). The
+same deck cut to 1.8 us ran to its end with ``xtrtol=7``, with no step limit, or with a 1 TOhm
+shunt on every node, so the stop is a fragile balance of the step control, not one circuit
+fault. A shunt would leak about 0.6 pA from XP and XN, which the leakage budget cannot take.
+The line deck therefore runs with the analog default ``xtrtol=7`` and the 1 ns step limit,
+which cost more than the 21.6 to 22.3 CPU-minutes a corner of the line bench's first runs.
+
