@@ -367,9 +367,10 @@ Drawn core, model and sign-off run
      - The line bench costs 21.6 to 22.3 CPU-minutes a corner at tt, sf_cold and ss_hot (line
        20.5 to 21.3, block runs about 1.05), against its share of 16, on a machine shared with
        other simulations (design note "Line bench"). Twice the analog truncation tolerance
-       saved a sixth of the iterations. A relative tolerance of 1e-3 moved every code or
-       stopped the run, and a clock without breakpoints stopped the run. The bench stays in
-       ``signoff/pending`` with the CI total until the latch clock is gated.
+       saved a sixth of the iterations but collapsed the step at ss_cold once the 4 uA
+       preamp was in, so the deck runs the default with a 1 ns step limit, which costs more.
+       A relative tolerance of 1e-3 moved every code or stopped the run, and a clock without
+       breakpoints stopped the run. The bench stays in ``signoff/pending`` with the CI total.
    * - P1
      - Stacking CS', CS, CX, CR, CR' for D3 puts PS's plate beside PR's again, which cost
        0.9 % of gain in the first drawing (1.43 fF).

@@ -178,7 +178,7 @@ The first-line runs compare trips with the first line of the reference run, whic
      -
      -
      - stopped with "timestep too small" at 4.48 us
-   * - ``xtrtol`` 14, kept
+   * - ``xtrtol`` 14, later dropped
      - the bench at tt
      - 20.51 (line), 21.58 (bench)
      - 80478 (line)
@@ -199,7 +199,9 @@ fall in the 1.5 ns after the start of the falling clock edge, where the latches 
 about a quarter at the rising edge, where they regenerate. The clock's and the DVDD steps'
 breakpoints restart the time step there, and the points between the edges are those of the 2 ns
 print step. A clock without breakpoints did not run, and a looser relative tolerance either
-moved every code or stopped the run, so the only saving kept is the truncation tolerance.
+moved every code or stopped the run. The truncation tolerance of 14 was dropped again, and a
+1 ns step limit added, once the deck's step collapsed with the 4 uA preamp at ss_cold (design
+note "Line bench: the step collapsed behind the clock driver").
 ``make sim`` repeated the tt run later with the same codes, trips, 80478 time points and 408810
 iterations, at 24.10 CPU-minutes of line on a busier machine, so the CPU figures above carry
 the load of the moment. The bench stays over its share, and ``signoff/pending`` lists it with
