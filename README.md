@@ -62,15 +62,25 @@ from the model's parameter module (no change in behaviour, pytest). The datashee
 | fpn_synthetic (own row) | synthetic.fpn_ratio_synthetic, 3% column FPN | 1.58 to 1.88 at tt | 1.774 (tt) | | model |
 | order (own row) | order.err_lsb | 0 LSB | 0 | 0 at every corner | model, extracted switch block |
 
-After that run, one line bench (`scripts/line_bench.py`, design note "Line bench") replaced
-the convert, supply, power and agree benches. It runs a first, a clean and a disturbed line of
-the slice at each corner, so the codes, supply, power and agreement rows now read
-line.err_lsb, line.shift_lsb, line.p_col_uw and line.agree_lsb. The project's row trip
-(line.trip_lsb, 0.5 LSB at every corner) holds each column's error from the interpolated trips
-of both conversions. The table above keeps the figures of the CI run. The line bench has run
-at tt, sf_cold and ss_hot only (`signoff sim`, extracted core), where every row it serves held:
-err_lsb 0.50 to 0.58 LSB, trip_lsb 0.015 to 0.039 LSB, shift_lsb 0, p_col_uw 9.44 uW at tt and
-agree_lsb 1, 0 and 1 LSB. It costs 21.6 to 22.3 CPU-minutes a corner against the plan's 16.
+The circuit and the benches have changed since that run, and no clean-clone CI run of the
+present circuit had finished when this page was written, so the table keeps that run's
+figures. The changes are these.
+
+- One line bench (`scripts/line_bench.py`, design note "Line bench") replaces the convert,
+  supply, power and agree benches. It runs a first, a clean and a disturbed line of the slice
+  at each corner, so the codes, supply, power and agreement rows read line.err_lsb,
+  line.shift_lsb, line.p_col_uw and line.agree_lsb. The project's row trip (line.trip_lsb,
+  0.5 LSB at every corner) holds each column's error from the interpolated trips of both
+  conversions. Before the preamp change below, it ran at tt, sf_cold and ss_hot (`signoff
+  sim`, extracted core) with every row it serves met: err_lsb 0.50 to 0.58 LSB, trip_lsb 0.015
+  to 0.039 LSB, shift_lsb 0, p_col_uw 9.44 uW at tt and agree_lsb 1, 0 and 1 LSB, at 21.6 to
+  22.3 CPU-minutes a corner. Its deck now runs with a 1 ns step limit (design note "Line
+  bench: the step collapsed behind the clock driver").
+- The drawn column is signed off on the project's own extraction, and the preamp runs at 4 uA
+  with a MOS capacitor on each output (see below).
+- The controller has an output cmp_en and a driver ns_clkdrv that shifts the latch clock to
+  AVDD and gates it, but the slice keeps its kit inverters, because the line deck's time step
+  collapsed behind the driver (listed in `signoff/pending`).
 
 The model places each conversion one code above the transistors at tt and ss_hot
 (design note "Model: one code above the transistors at tt"). The routed controller has 2,603
@@ -107,11 +117,13 @@ steps its bus by -2.6 LSB, which converts to 0 with uflow, as it must. The drift
 latch bench are diagnostics outside CI (`signoff sim sweeps/crossings.toml drift --corner C
 --at temp=85`).
 
-The benches take far more than the plan's 190 CPU-minutes of analysis: `make times` on the CI
-run's folder gives 570 CPU-minutes of ngspice analysis (supply 263, agree 89, convert 78,
-fullscale 54, offset 40, frame 30, power 16, settle 1), with all corners sharing 8 cores. The
-frame bench's Verilator frames and the flow are not in that count. The run took about 105
-minutes on this machine (13:16 to 15:00).
+The benches take far more than the plan's 170 CPU-minutes of analysis: `make times` on the CI
+run's folder gave 570 CPU-minutes of ngspice analysis (supply 263, agree 89, convert 78,
+fullscale 54, offset 40, frame 30, power 16, settle 1), with all corners sharing 8 cores, and
+the run took about 105 minutes on this machine (13:16 to 15:00). `make times` now also prints
+each bench's time points and Newton iterations, which do not move with the machine's load,
+every planted fault's runs, and the wall and CPU time of each CI step (`build/times/steps.txt`),
+with the total over two cores against the plan's 100 minutes.
 
 ## Using it
 
