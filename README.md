@@ -106,7 +106,11 @@ netlist the old preamp gave 285.3 uV at ss_hot, and the preamp now runs at 4 uA 
 capacitor on each output (design note "Preamp: noise margin on the drawn junctions"). With it
 `signoff sim` gives 211.6 to 253.1 uV (ss_hot) for the noise row and 2.06 (ss_hot) to
 2.65 MHz (ss_cold) for the project's own row `preamp_bandwidth` (`stab.bw_hz`, 2 to 3 MHz at
-every corner), on the extracted core. The CI run above predates both changes.
+every corner), on the extracted core. The CI run above predates both changes. A clean-clone
+CI run of commit ba8b953, still running when this page was written, gave the same noise and
+bandwidth figures (211.6 to 253.1 uV, 2.06 to 2.65 MHz) and fullscale 0.018 to 0.154 LSB at
+the four corners that had finished, while its line bench stopped with "timestep too small" at
+ff_cold and sf_cold (listed in `signoff/pending`).
 
 The records outside CI ran on commit 5c9170a, whose circuit is that of the CI run.
 `make crossings` (doc/crossings.rst) gives every block's row at the seven crossings, with the
