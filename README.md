@@ -110,7 +110,10 @@ every corner), on the extracted core. The CI run above predates both changes. A 
 CI run of commit ba8b953, still running when this page was written, gave the same noise and
 bandwidth figures (211.6 to 253.1 uV, 2.06 to 2.65 MHz) and fullscale 0.018 to 0.154 LSB at
 the four corners that had finished, while its line bench stopped with "timestep too small" at
-ff_cold and sf_cold (listed in `signoff/pending`).
+ff_cold and sf_cold (listed in `signoff/pending`). At the other corners its line bench gave
+err_lsb 0.503 (tt), 0.568 (ss_cold) and 0.614 LSB (ss_hot), trip_lsb 0.024 to 0.044 LSB,
+shift_lsb 0, 0 and 1 LSB (ss_hot, at the limit), p_col_uw 10.40 uW at tt and agree_lsb 0, 1
+and 1 LSB, at 29.1 to 32.9 CPU-minutes a corner with the 1 ns step limit.
 
 The records outside CI ran on commit 5c9170a, whose circuit is that of the CI run.
 `make crossings` (doc/crossings.rst) gives every block's row at the seven crossings, with the
